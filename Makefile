@@ -1,0 +1,48 @@
+COSIM_SOURCES = rtl/seq_cosim.v rtl/seq.sv
+PYTHON ?= python3
+CONFIG = signoff/phetimedsram.toml
+
+.PHONY: all setup cosim generated check-generated test macro signoff clean
+
+all: cosim check-generated
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+cosim: build/cosim/seq_cosim.so
+
+# vlnggen refuses a folder that holds an inputs.h, so every build starts from an empty one,
+# and ngspice exits 0 when the build fails, so the library itself is checked
+build/cosim/seq_cosim.so: $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module seq_cosim $(addprefix ../../,$(COSIM_SOURCES))
+	test -f $@
+
+# the array, the top netlist and the macro testbenches are typed out by scripts
+generated:
+	$(PYTHON) scripts/gen_netlists.py
+	$(PYTHON) scripts/gen_benches.py
+
+check-generated:
+	rm -rf build/generated
+	mkdir -p build/generated/spice build/generated/tb
+	$(PYTHON) scripts/gen_netlists.py build/generated
+	$(PYTHON) scripts/gen_benches.py build/generated
+	diff -r -q build/generated/spice/array.sp spice/array.sp
+	diff -r -q build/generated/spice/phetimedsram.sp spice/phetimedsram.sp
+	for bench in checker64 checker16 read standby; do \
+		diff -q build/generated/tb/$$bench.sp tb/$$bench.sp || exit 1; done
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# the main job: the whole macro at typical, all 64 words
+macro: setup cosim
+	signoff sim $(CONFIG) checker64 --corner tt
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and
+the plan. They worked concrete cases through it by hand and from the kit's Liberty, model and mismatch
+files. The table keeps each finding, the change made to the plan, and the testbench or run that covers it.
+A second reading of the plan added cases C1 to C3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A read at any corner. A 16-cell bitline of about 18 fF, discharged by a logic-rule cell with a short
+       access device (30 to 55 uA at ss and -40 C), falls at 2 to 3 V/ns. The 0.5 to 0.6 ns between the
+       RBL crossing and SAE alone then adds 0.8 to 1 V, so no k keeps the split under 250 mV.
+     - blocks a requirement
+     - The bitline slope is budgeted at 0.15 to 0.25 V/ns at ss and -40 C. The cell has a long access
+       device and a longer pull-up, k is chosen after the slope, and the delay term is at most half the
+       split.
+     - Testbenches cell_read and col_read at ss -40 C and ff 85 C, then read.split_mv at every corner and
+       both temperatures (row bl_split).
+   * - R2
+     - A read at sf and -40 C. With the sense amplifier's precharge and isolation open to the data lines
+       while they carry the split, the bitline hangs from VDD through three PMOS and the split saturates
+       near 60 mV for a weak cell.
+     - likely miss
+     - sense_amp takes PCH_N and precharges its nodes only while PCH_N is low. Nothing pulls up DL or DLB
+       while the split develops.
+     - Testbench sense (dl_disturb_mv) and read.split_mv at sf.
+   * - R3
+     - Read energy at tt. A comparator tail switched by RDEN alone conducts for the whole 10 ns high phase,
+       about 0.9 pJ against a 0.30 pJ share.
+     - likely miss
+     - The tail conducts only with RDEN high and STOP low, through a long-channel device.
+     - Testbench cmp (i_on_ua, i_stop_ua) and read.read_pj at tt (row read_energy).
+   * - R4
+     - End of a write at fs, 1.08 V and 85 C. PRE_N reaches the precharge about 0.3 ns before the written
+       wordline falls, and the equaliser pulls the written row's low bitline to VDD/2 with the wordline on.
+     - risk
+     - PCH_N is low only when PRE_N and WLENI are both low (and STOP is low), so the precharge follows the
+       wordline off.
+     - Testbench write (pch_after_wl_ns) and checker16 at fs (row function).
+   * - R5
+     - Any write. An open PMOS read gate lets write data pull the data line to about Vtp and reach the sense
+       amplifier and Q, so a read just after a write can pass with a dead read path.
+     - risk
+     - The read gates open only with CS and RDEN, and the output latch loads only while SAE is high.
+     - The read testbench's sequence, with Q checked during writes (read.q_write_ok).
+   * - R6
+     - A write after a read at ss and -40 C. With RDEN low nothing drives the comparator's mirror, its output
+       stays at "crossed", and STOP sets at the next access, so the write is lost. A read after a read can
+       also fire SAE before the wordline rises.
+     - blocks the function rows
+     - The comparator has a defined off state (PMOS pull-ups on both mirror nodes while RDEN is low, RBL on
+       the diode side), and the stop latch's set input is armed only while RWL is high.
+     - The read testbench's sequence at every corner, checker16 at every corner, and standby after a read.
+   * - R7
+     - Row 15 right after row 0 at ss and -40 C. RA and WLEN leave together, WLEN reaches the row gates a
+       NAND delay before the predecoded address, so WL0 glitches and the selected wordline lags RWL.
+     - risk
+     - WLEN passes a dummy predecode stage in rowdec, and its delayed copy WLENI gates the rows and RWL.
+     - The read testbench's row 0 to row 15 reads (read.wl0_peak_mv, read.t_wl15_ns, read.t_rwl_ns).
+   * - R8
+     - checker16 with column select s = r mod 4. Every word is then 0x0 and its inverse 0xF, so a wrong-row
+       access, a stale Q or a swapped data bit passes.
+     - risk
+     - checker16 uses s = (r div 4) mod 4, and the read testbench writes and reads 0x5 and 0xA.
+     - checker16.bits_ok (row function) and the read testbench.
+   * - R9
+     - CI time. The first CPU table left out the fault reruns and the drawn leaves, and rested on an
+       unmeasured simulation speed. A 10 ps step cap makes checker64 about 270,000 points.
+     - risk
+     - The checker testbenches are sized from a measured whole-macro run at tt, every transient has an
+       explicit maximum step, and checker64 sets its time limit from the measurement. The measured run
+       took 1.5 s of CPU a simulated nanosecond at a 50 ps step, which would put checker64 alone past an
+       hour. The read testbench at tt gave the same clock to Q and split at 100 and 200 ps as at 20 ps
+       (see the design failures), so the macro testbenches use 200 ps.
+     - The wall time that .ci/run prints.
+   * - R10
+     - Clock to Q at ss and -40 C. The first stage budgets lay below the kit's gate delays, about 3.3 ns in
+       all against the 3 ns stretch row.
+     - risk
+     - Stage budgets from the kit's Liberty. The WLEN and STOP gating sits in the predecode path, and the
+       wordline driver pulls up through one PMOS.
+     - read.tcq_ns at every corner and both temperatures, with the stage delays the read testbench prints.
+   * - R11
+     - Standby at ff, 1.32 V and 85 C. Scaled from the kit's Liberty, the periphery and kit buffers alone
+       leak 170 to 460 nA against 150 nA.
+     - risk
+     - Long cell devices, the smallest kit buffers that meet timing, and the standby testbench run early.
+     - standby.leak_na_bit at ff (row leakage).
+   * - C1
+     - End of a read. WLENI falls and starts both the precharge (PCH_N) and the clearing of the stop latch,
+       and nothing orders them. If PCH_N wins, the sense amplifier's nodes are precharged while SAE still
+       holds the output latch open, so Q takes the precharged level before the next rising edge, although
+       a checker that samples in the high phase counts it good.
+     - blocks the function rows
+     - The output latch is set and reset from the two latch nodes only while SAE is high and holds while
+       both nodes are high, so no order of PCH_N and SAE can change Q. STOP is also in the PCH_N gate. Both
+       checkers sample Q just before the next rising edge.
+     - checker64 and checker16 (Q sampled 0.25 ns before the next edge) and the sense testbench (q_ok).
+   * - C2
+     - Back-to-back writes to row 3, column 0 and row 4, column 1. Strobes formed as a registered flag
+       ANDed with CLK rise one gate after CLK while the flops still hold row 3, so row 3's wordline opens
+       and the new column's write driver can overwrite row 3, column 1. Co-simulation changes every output
+       at once and cannot show it.
+     - risk
+     - Every strobe is the XOR of a rising-edge toggle flop and its falling-edge copy, so it rises with the
+       address registers. The bridges give the strobes the flop and XOR delay and the buses the flop delay
+       alone, so RA, CS and WD reach the analog blocks first.
+     - Testbench seq_smoke (RA, CS and WD settled before WLEN, WP and RDEN). The routed netlist's own check
+       waits for the sequencer's flow.
+   * - C3
+     - Outside typical, a wrong row selected by the upper address bits. With checker16's column select
+       equal to RA3..RA2, a stray write to the previous row lands in a word that is never read, and even a
+       decoder that ignored RA3..RA2 passes. The read testbench read rows 0 and 15 without writing them.
+     - risk
+     - The read testbench writes opposite data to rows 0 and 15 of one column back to back, reads both in
+       succession, and fails the run on any wrong bit.
+     - The read testbench at every corner (its post script fails the run on a wrong bit).

@@ -1,0 +1,88 @@
+"""Access sequences of the macro testbenches, shared by the deck generator and the checkers."""
+
+from dataclasses import dataclass
+
+ROWS = 16
+COLUMN_SELECTS = 4
+WORDS = ROWS * COLUMN_SELECTS
+BITS = 4
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 20.0
+
+
+@dataclass(frozen=True)
+class Access:
+    op: str  # "write", "read" or "idle"
+    address: int = 0
+    data: int = 0  # written data, or the expected word of a read
+
+
+def address(row, select):
+    return row * COLUMN_SELECTS + select
+
+
+def checkerboard_word(row, select, inverse=False):
+    # a physical checkerboard stores (r + c) mod 2; with bit b in column 4b + s every word is 0x0 or 0xF
+    bit = (row + select + (1 if inverse else 0)) % 2
+    return 0xF if bit else 0x0
+
+
+def checker64():
+    words = [(r, s) for r in range(ROWS) for s in range(COLUMN_SELECTS)]
+    writes = [Access("write", address(r, s), checkerboard_word(r, s)) for r, s in words]
+    reads = [Access("read", address(r, s), checkerboard_word(r, s)) for r, s in words]
+    return writes + reads + [Access("idle")]
+
+
+def checker16():
+    # column select (r div 4) mod 4, so the expected words alternate from row to row
+    words = [(r, (r // 4) % 4) for r in range(ROWS)]
+    sequence = []
+    for inverse in (False, True):
+        sequence += [Access("write", address(r, s), checkerboard_word(r, s, inverse)) for r, s in words]
+        sequence += [Access("read", address(r, s), checkerboard_word(r, s, inverse)) for r, s in words]
+    return sequence + [Access("idle")]
+
+
+READ_WORD_A = address(5, 1)
+READ_WORD_B = address(10, 2)
+READ_ROW0 = address(0, 3)
+READ_ROW15 = address(15, 3)
+
+
+def read_sequence():
+    return [
+        Access("write", READ_WORD_B, 0x5),
+        Access("write", READ_WORD_A, 0x5),
+        Access("read", READ_WORD_A, 0x5),
+        Access("write", READ_WORD_A, 0xA),
+        Access("read", READ_WORD_A, 0xA),
+        Access("read", READ_WORD_B, 0x5),
+        # opposite data in rows 0 and 15 of one column, written and read back to back
+        Access("write", READ_ROW0, 0xA),
+        Access("write", READ_ROW15, 0x5),
+        Access("read", READ_ROW0, 0xA),
+        Access("read", READ_ROW15, 0x5),
+        Access("idle"),
+    ]
+
+
+def standby_sequence():
+    return [
+        Access("write", READ_WORD_A, 0x5),
+        Access("read", READ_WORD_A, 0x5),
+        Access("idle"),
+        Access("idle"),
+    ]
+
+
+SEQUENCES = {
+    "checker64": checker64,
+    "checker16": checker16,
+    "read": read_sequence,
+    "standby": standby_sequence,
+}
+
+
+def rising_edge_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS

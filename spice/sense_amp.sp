@@ -1,0 +1,81 @@
+* latch sense amplifier
+.subckt sense_amp DL DLB PCH_N SAE Q VDD VSS
+
+* input isolation, open while SAE is low, wide enough for the latch to track the data lines
+XPI1 DL SAE S VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPI2 DLB SAE SB VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* latch pair, 0.3 um long for matching (offset sigma near 5 mV), no wider than that needs
+* because the latch nodes load the data lines through the isolation devices
+XN1 S SB TAIL VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XN2 SB S TAIL VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XP1 S SB VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XP2 SB S VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* tail, resolves 100 mV at ss within 0.1 ns
+XNT TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* SAE inverted and delayed
+XPE1 SAEB SAE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNE1 SAEB SAE VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XPE2 SAED SAEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNE2 SAED SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* The latch is precharged only while PCH_N and SAE are both low. Equalising the nodes while
+* the tail is still on would pull them both to mid-rail.
+XPG1 PRE_X PCH_N VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPG2 PRE SAED PRE_X VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNG1 PRE PCH_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNG2 PRE SAED VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPG3 PREN PRE VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNG3 PREN PRE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* precharge and equaliser, small since the data line precharge does most of the work
+XPP1 S PREN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPP2 SB PREN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPP3 S PREN SB VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* The tail node is precharged high too. Left near VDD - Vt it discharges through the
+* cross-coupled pair when the data lines move and regenerates before SAE.
+XPP4 TAIL PREN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Decision detectors. Each NMOS has its source on the opposite latch node, so it conducts only
+* once the nodes are a threshold apart and never while both sag during regeneration. Nothing
+* downstream switches early enough to kick back into the latch or to carry the last Q into
+* the offset.
+XPX1 SETN S VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNX1 SETN S SB VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPX2 RSTN SB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNX2 RSTN SB S VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* SETN and RSTN are held high during precharge. With both latch nodes high the detectors
+* above would leave them near VDD - Vt, and SET would draw crowbar current in standby.
+XPX4 SETN PREN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPX5 RSTN PREN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* set
+XPX3 SET SETN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XNX3 SET SETN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Output latch, written only while SAE is high. SETN and RSTN are both high before the
+* decision, after precharge and after charge sharing with the data lines, so Q holds
+* whichever of PCH_N and the fall of SAE comes first.
+XNW1 QB SET NW VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNW2 NW SAED VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPW1 QB RSTN PW VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPW2 PW SAEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+
+* stack nodes held while SAE is low, so the edge of SAE leaves no slow leak behind
+XNW3 NW SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XPW3 PW SAED VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* keeper, feedback weak enough for either write path
+XPK1 QK QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XNK1 QK QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPK2 QB QK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNK2 QB QK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* Q driver, 0.1 ns edges at ss into a kit gate and 10 fF of wire
+XPQ Q QB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNQ Q QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends

@@ -1,0 +1,87 @@
+import pytest
+
+import synthetic
+from measure import patterns, read
+
+VDD = 1.2
+
+
+def run(tmp_path, capsys, drop=None, **options):
+    columns = synthetic.read_waves(patterns.read_sequence(), VDD, **options)
+    if drop:
+        del columns[drop]
+    path = tmp_path / "read.dat"
+    synthetic.write(path, columns)
+    code = read.main(["--waves", str(path), "--vdd", str(VDD)])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return code, figures
+
+
+def test_known_clock_to_q(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, tcq=2.0e-9)
+    assert code == 0
+    assert figures["tcq_ns"] == pytest.approx([2.0] * 5, abs=0.03)
+
+
+def test_clock_to_q_takes_the_last_bit_in_either_order(tmp_path, capsys):
+    _, early_high = run(tmp_path, capsys, late_bit=2)
+    _, early_low = run(tmp_path, capsys, late_bit=0)
+    assert early_high["tcq_ns"] == pytest.approx([2.3] * 5, abs=0.03)
+    assert early_low["tcq_ns"] == pytest.approx([2.3] * 5, abs=0.03)
+
+
+def test_known_split(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, split=0.15)
+    assert code == 0
+    assert len(figures["split_mv"]) == 5 * patterns.BITS
+    assert figures["split_mv"] == pytest.approx([150.0] * 20, abs=2.0)
+
+
+def test_known_energy(tmp_path, capsys):
+    # 1 mA for 1 ns at 1.2 V
+    code, figures = run(tmp_path, capsys, current=1e-3)
+    assert code == 0
+    assert figures["read_pj"] == pytest.approx([1.2] * 5, rel=0.03)
+
+
+def test_stage_delays(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys)
+    assert figures["stage_clk_wlen_ns"] == pytest.approx([0.5] * 5, abs=0.03)
+    assert figures["stage_wlen_rwl_ns"] == pytest.approx([0.5] * 5, abs=0.03)
+    assert figures["stage_rwl_rbl_ns"] == pytest.approx([0.4] * 5, abs=0.03)
+    assert figures["stage_rbl_sae_ns"] == pytest.approx([0.4] * 5, abs=0.03)
+    assert figures["t_wl15_ns"] == pytest.approx([1.1], abs=0.03)
+    assert figures["t_rwl_ns"] == pytest.approx([1.0], abs=0.03)
+    assert figures["wl0_peak_mv"] == pytest.approx([0.0], abs=1.0)
+    assert figures["q_write_ok"] == [1.0] * 5
+
+
+def test_swapped_split_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, swap_bit=1)
+    assert code != 0 and not figures
+
+
+def test_wrong_bit_fails(tmp_path, capsys):
+    sequence = patterns.read_sequence()
+    cycle = [i for i, a in enumerate(sequence) if a.op == "read"][-1]
+    code, figures = run(tmp_path, capsys, flip=(cycle, 0))
+    assert code != 0 and not figures
+
+
+def test_missing_sense_enable_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, no_sae=True)
+    assert code != 0 and not figures
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, drop="v(xdut.dlb2)")
+    assert code != 0 and not figures
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    code = read.main(["--waves", str(tmp_path / "none.dat"), "--vdd", "1.2"])
+    assert code != 0 and "tcq_ns" not in capsys.readouterr().out

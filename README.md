@@ -1,0 +1,63 @@
+# phetimedsram
+
+phetimedsram is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 sg13_lv devices, for
+1.08 to 1.32 V and -40 to 85 C. It buffers packets and coefficients beside the baseband of a 2.4 GHz
+transceiver. The 256 bits sit in 16 rows of 16 columns with a 4:1 column mux for each bit. A read is timed
+by a replica bitline: k = 3 dummy cells discharge RBL, a comparator against VREF sets a stop latch, and the
+latch turns the wordline off and fires the sense amplifiers. The sequencer is SystemVerilog, run in ngspice
+through d_cosim and Verilator. Everything else is transistors.
+
+```
+ CLK RSTN CE WE A[5:0] D[3:0]
+          |
+   +------v-------+  adc/dac bridges, then kit buffers (sg13g2_buf_*)
+   | seq (SV)     |--PRE_N WLEN RDEN WP  RA[3:0]  CS[3:0]  WD[3:0]
+   +--+-----------+
+      | RA WLEN RDEN PRE_N                   RWL
+   +--v------+ WL[15:0] +------------------+-----+ RBL +----------+
+   | rowdec  |--------->| array 16x16      | rep |---->| rep_cmp  |<- VREF
+   | +RWL    |--PCH_N-->| precharge x16    | col |     | +latch   |
+   +---------+<--STOP---+--------+---------+-----+     +--+-------+
+                                 | BL/BLB x16       STOP  | SAE
+                        +--------v---------+              |
+                        | colmux x4        |<- CS RDEN WP WD
+                        +--------+---------+              |
+                                 | DL/DLB x4 (+precharge) |
+                        +--------v---------+              |
+                        | sense_amp x4     |<-------------+
+                        +--------+---------+
+                                 Q[3:0]
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Both commands set up everything they need on a fresh machine with the tools below installed.
+
+| What | Command |
+|---|---|
+| main job: the whole macro at typical, all 64 words written and read at 50 MHz | `make macro` |
+| tests of the project's own measurements | `make test` |
+
+`make macro` installs the Python packages of requirements.txt, builds the sequencer's d_cosim library
+(`make cosim`) and runs the checker64 testbench at tt through `signoff sim`. Its run folder is
+build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the whole sign-off, as CI does.
+
+The project needs these tools: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`,
+Python 3 with NumPy, and `signoff`, the sign-off command. Only a run that ends in SIGNOFF PASS is signed
+off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pending lists what is open.
+
+## Files
+
+| Path | Content |
+|---|---|
+| spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
+| rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
+| tb/ | testbench decks; checker64, checker16, read and standby are typed out by scripts/gen_benches.py from measure/patterns.py |
+| measure/ | the measurements that the post scripts of the testbenches make |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | the design review and the design failures |
+| tests/ | tests of the measurements |
