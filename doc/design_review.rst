@@ -81,7 +81,7 @@ A second reading of the plan added cases C1 to C3.
        took 1.5 s of CPU a simulated nanosecond at a 50 ps step, which would put checker64 alone past an
        hour. The read testbench at tt gave the same clock to Q and split at 100 and 200 ps as at 20 ps
        (see the design failures), so the macro testbenches use 200 ps.
-     - The wall time that .ci/run prints.
+     - The wall time that .ci/run prints (3,531 s on 8 cores, with checker64 the longest run).
    * - R10
      - Clock to Q at ss and -40 C. The first stage budgets lay below the kit's gate delays, about 3.3 ns in
        all against the 3 ns stretch row.

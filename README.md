@@ -31,7 +31,31 @@ through d_cosim and Verilator. Everything else is transistors.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the blocks as transistors with junction areas, estimated
+wire loads and the sequencer in d_cosim, through `signoff run signoff/phetimedsram.toml` as `.ci/run` runs
+it. The drawn core, its extraction and the model are not built yet, so no figure is extracted or from the
+model. Clock to Q, split and energy are the worst of every read of the read testbench, at each corner and
+both temperature ends.
+
+| Row | Limit | Figure | Worst at | Status |
+|---|---|---|---|---|
+| function_typ, checker64.bits_ok | 256 bits | 256 | tt | met |
+| function, checker16.bits_ok | 128 bits | 128 at every corner | | met |
+| clk_to_q, read.tcq_ns | 5 ns or less | 3.75 ns | ss, 85 C | met on the schematic |
+| clk_to_q_stretch, read.tcq_ns | 3 ns or less (stretch) | 3.75 ns | ss, 85 C | missed at ss, sf and fs hot and ss cold |
+| bl_split, read.split_mv | 100 to 250 mV | 149.0 to 207.3 mV | sf 85 C, ff -40 C | met on the schematic |
+| sa_offset, sigma of sa_offset.offset_mv | 10 mV or less | 4.99 mV | ss | met on the schematic |
+| rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.4 mV | fs | met |
+| leakage, standby.leak_na_bit | 2 nA or less | 7.67 nA | ff | open |
+| read_energy, read.read_pj | 2.5 pJ or less | 1.97 pJ | tt, 27 C | met |
+| read_fail, model_split | | not built | | open |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route | | not built | | open |
+| precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.55 ns | ff | met |
+| write_cell, write.write_ok (own row) | 1 | 1 at every corner | | met |
+
+signoff/pending lists each open row with its reason. The mismatch rows ran 30 fixed-seed samples at
+each corner. The whole run ended in SIGNOFF OPEN, with every failed item on the pending list, and
+`.ci/run` took 3,531 s on 8 cores, most of it the single checker64 run.
 
 ## Running it
 
