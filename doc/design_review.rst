@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and
 the plan. They worked concrete cases through it by hand and from the kit's Liberty, model and mismatch
 files. The table keeps each finding, the change made to the plan, and the testbench or run that covers it.
-A second reading of the plan added cases C1 to C3.
+A second reading of the plan added cases C1 to C3. The figures in the failing cases are the reviewers'
+hand estimates, not simulations. Figures measured since are from the schematic and name their run.
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +78,11 @@ A second reading of the plan added cases C1 to C3.
        unmeasured simulation speed. A 10 ps step cap makes checker64 about 270,000 points.
      - risk
      - The checker testbenches are sized from a measured whole-macro run at tt, every transient has an
-       explicit maximum step, and checker64 sets its time limit from the measurement. The measured run
-       took 1.5 s of CPU a simulated nanosecond at a 50 ps step, which would put checker64 alone past an
-       hour. The read testbench at tt gave the same clock to Q and split at 100 and 200 ps as at 20 ps
-       (see the design failures), so the macro testbenches use 200 ps.
+       explicit maximum step, and checker64 sets its time limit from the measurement. A 40 ns run of the
+       standby deck at tt (schematic) took 1.5 s of CPU a simulated nanosecond at a 50 ps step, which
+       would put checker64 alone past an hour. The read testbench at tt (schematic) gave the same clock
+       to Q and split within 1% at 100 and 200 ps as at 20 ps (see the design failures), so the macro
+       testbenches use 200 ps.
      - The wall time that .ci/run prints (3,531 s on 8 cores, with checker64 the longest run).
    * - R10
      - Clock to Q at ss and -40 C. The first stage budgets lay below the kit's gate delays, about 3.3 ns in

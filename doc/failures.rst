@@ -1,14 +1,17 @@
 Design failures
 ===============
 
-Each failure met while the macro was designed, with its cause and the fix.
+Each failure met while the macro was designed, with its cause and the fix. Every figure here is from
+the schematic (transistors with junction areas and estimated wire loads). Each names the testbench and
+corner that gave it, run one at a time with ``signoff sim`` while designing, unless it says otherwise.
+No figure here is extracted or from the model.
 
 Post scripts found no waveform
 ------------------------------
 
-The first whole-macro standby run printed no figure, because its post script looked for the waveform in
-the project's root. A post script starts there, while the deck writes into its own run folder. The
-scripts now take the folder from ``SIGNOFF_DIR``.
+The first standby run at tt printed no figure, because its post script looked for the waveform in the
+project's root. A post script starts there, while the deck writes into its own run folder. The scripts
+now take the folder from ``SIGNOFF_DIR``.
 
 Precharge before the wordline was off at the end of a write
 -----------------------------------------------------------
@@ -20,62 +23,85 @@ two gates behind it. The equaliser would then have pulled the written row's low 
 wordline still on, the failure the design review had found for PRE_N alone. The gate now takes a dummy
 wordline instead of WLENI: the same four stages on the row enable alone, with a wordline's gate load, so
 it falls no earlier than any real wordline. PCH_N then fell 0.94 ns after the wordline in the same
-testbench. The testbench stays as the project's row precharge_order at every corner.
+testbench at fs. The testbench stays as the project's rows precharge_order and write_cell at every corner
+(0.55 ns at worst, at ff, in the sign-off run of ``.ci/run``).
 
 Bitline slope far above its budget with a 1 um access device
 -------------------------------------------------------------
 
-With the access device near 1 um long, as first planned, the cell sank 12.9 uA at ss and -40 C, several
-times the slope budget of 0.15 to 0.25 V/ns. The bitline also came out near 35 fF rather than 18 fF,
-because the sense amplifier's isolation and latch load the data line. The access device was lengthened to
-2.5 um, which gave 0.19 V/ns at ss on the measured load (cell_read testbench).
+With the access device near 1 um long, as first planned, the cell sank 12.9 uA in the cell_read testbench
+at ss, several times the slope budget of 0.15 to 0.25 V/ns. The bitline also came out near 35 fF rather
+than 18 fF, because the sense amplifier's isolation and latch load the data line. The access device was
+lengthened to 2.5 um, which gave 0.19 V/ns in cell_read at ss on the measured load.
 
 Cell leakage grows with the access length
 -----------------------------------------
 
-On this kit the lv NMOS leaks more as it grows longer: at ff, 1.32 V and 85 C a 0.15 um wide device leaks
-0.53 nA at 0.13 um, 6.0 nA at 1 um and 4.2 nA at 2.5 um. With both bitlines precharged in standby, the
-access device on the 0 side of every cell leaks about 4.2 nA, against a budget near 1 nA a cell. This is
-not fixed. The leakage row stays open in signoff/pending with its figure.
+On this kit the lv NMOS leaks more as it grows longer. DC runs of single 0.15 um wide devices at ff,
+1.32 V and 85 C, made outside the project's testbenches and not kept, gave 0.53 nA at 0.13 um, 6.0 nA at
+1 um and 4.2 nA at 2.5 um. With both bitlines precharged in standby, the access device on the 0 side of
+every cell leaks about that much, against a budget near 1 nA a cell. The standby testbench at ff gave
+7.67 nA a bit in the sign-off run of ``.ci/run``. This is not fixed. The leakage row stays open in
+signoff/pending with its figure.
 
 Comparator output floating after STOP
 -------------------------------------
 
 Once STOP cut the comparator's tail, its mirror nodes floated to mid-rail and the output inverter drew
-18 uA at ff. Both mirror nodes are now pulled high while STOP is set as well as while RDEN is low. The
-latch's inner stack nodes, which were kicked below ground and leaked about 20 nA for tens of nanoseconds
-after each access, got small keepers.
+18 uA in the cmp testbench at ff. Both mirror nodes are now pulled high while STOP is set as well as
+while RDEN is low. The latch's inner stack nodes, which were kicked below ground and leaked about 20 nA
+for tens of nanoseconds after each access, got small keepers. A shorter mirror, tried for speed, tripped
+up to 60 mV early in the cmp testbench at fs, so the mirror devices are 0.2 um long.
 
 Sense amplifier regenerating before SAE
 ---------------------------------------
 
 With the tail node of the latch left floating, it discharged through the cross-coupled pair as the data
-lines moved, and the latch regenerated before SAE. The tail node is now precharged with the latch nodes.
-Ordinary output detectors also switched while both latch nodes sagged, which raised the offset to about
-10 mV and made it depend on the previous Q. Each detector now takes its source from the opposite latch
-node, so it conducts only once the nodes are a threshold apart.
+lines moved, and the latch regenerated before SAE in the sense testbench. The tail node is now precharged
+with the latch nodes. Ordinary output detectors also switched while both latch nodes sagged, which raised
+the offset sigma in sa_offset (30 samples) to about 10 mV and made it depend on the previous Q. Each
+detector now takes its source from the opposite latch node, so it conducts only once the nodes are a
+threshold apart.
 
 Split close to 250 mV at tt after the sense amplifier shrank
 -------------------------------------------------------------
 
 When the latch pair of the sense amplifier was made smaller, the data line lost about half of its load,
-the bitline fell faster, and the split at tt rose to about 228 mV, close to the 250 mV limit, while the
-replica still carried a copy of the old latch. The replica's copy was updated and k was raised from 3 to
-4, which moves the RBL crossing 25 mV earlier at 1.2 V. The read testbench then gave 158 to 207 mV at
-ss, ff and fs at both temperature ends.
+the bitline fell faster, and the split in the read testbench at tt rose to about 228 mV, close to the
+250 mV limit, while the replica still carried a copy of the old latch. The replica's copy was updated and
+k was raised from 3 to 4, which moves the RBL crossing 25 mV earlier at 1.2 V. The read testbench then
+gave 158 to 207 mV at ss, ff and fs at both temperature ends, and 149 to 207 mV over all five corners in
+the sign-off run of ``.ci/run``.
 
 Write testbench timing a write that did not flip the cell
 ----------------------------------------------------------
 
-At tt the cell powered up in the state that the first write was meant to set, so the write-time measure
-found no edge and the run was voided. The testbench now writes 0, 1 and 0 and times only the last two
-writes, which flip the cell whatever its power-up state.
+In the write testbench at tt the cell powered up in the state that the first write was meant to set, so
+the write-time measure found no edge and the run was voided. The testbench now writes 0, 1 and 0 and
+times only the last two writes, which flip the cell whatever its power-up state.
+
+Testbench control lines that ngspice misread
+--------------------------------------------
+
+The first col_read and write decks stopped with errors: ngspice names the current of a source inside a
+subcircuit ``v.xs.vcell#branch``, not ``i(xs.vcell)``, and it reads ``<`` in a ``let`` line as an input
+redirect. The decks use the branch name and the ``lt`` and ``gt`` operators.
 
 Macro testbenches too slow at a 50 ps step
 ------------------------------------------
 
-A whole-macro run at tt took about 1.5 s of CPU a simulated nanosecond at a 50 ps maximum step, almost all
-of it in evaluating the 2,500 transistors, so checker64 alone would have taken over an hour. The read
-testbench at tt gave a split of 227 to 234 mV and a clock to Q of 2.773 to 2.781 ns at 20 ps, 225 to
-232 mV and 2.771 to 2.774 ns at 100 ps, and 225 to 232 mV and 2.767 to 2.773 ns at 200 ps. The macro
-testbenches use 200 ps.
+A 40 ns run of the standby deck at tt, run directly in ngspice from its signoff run folder, took about
+1.5 s of CPU a simulated nanosecond at a 50 ps maximum step, almost all of it in evaluating the 2,500
+transistors. checker64 alone would then have taken over an hour, and checker16 at ss was stopped at its
+20 minute limit with no figure. The read testbench at tt and 27 C gave a split of 227 to 234 mV and a
+clock to Q of 2.773 to 2.781 ns at 20 ps, 225 to 232 mV and 2.771 to 2.774 ns at 100 ps, and 225 to
+232 mV and 2.767 to 2.773 ns at 200 ps. The macro testbenches use 200 ps, checker64 may run 100 minutes
+and checker16 60. The whole ``.ci/run`` then took 3,531 s on 8 cores.
+
+Sequencer library built from a failed compile, and $ROOT in a library cell
+--------------------------------------------------------------------------
+
+``ngspice vlnggen`` exits 0 when the Verilator build fails, so the Makefile checks that the library
+exists. signoff fills in ``$ROOT`` only in decks and the files they include, not in a listed cell, so
+d_cosim could not load the library from a cell file. spice/sequencer.sp is therefore included by the
+macro testbenches and is not a listed cell.

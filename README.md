@@ -3,7 +3,7 @@
 phetimedsram is a 64-word by 4-bit synchronous single-port SRAM macro on IHP SG13G2 sg13_lv devices, for
 1.08 to 1.32 V and -40 to 85 C. It buffers packets and coefficients beside the baseband of a 2.4 GHz
 transceiver. The 256 bits sit in 16 rows of 16 columns with a 4:1 column mux for each bit. A read is timed
-by a replica bitline: k = 3 dummy cells discharge RBL, a comparator against VREF sets a stop latch, and the
+by a replica bitline: k = 4 dummy cells discharge RBL, a comparator against VREF sets a stop latch, and the
 latch turns the wordline off and fires the sense amplifiers. The sequencer is SystemVerilog, run in ngspice
 through d_cosim and Verilator. Everything else is transistors.
 
