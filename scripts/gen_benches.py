@@ -7,10 +7,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import patterns  # noqa: E402
 
-SETUP_NS = 7.0
+# inputs change on the falling clock edge, so their burst of time points joins the edge's own
+SETUP_NS = 10.0
 SOURCE_EDGE_NS = 0.1
 RESET_END_NS = 5.0
-MAX_STEP_PS = 200
+MAX_STEP_PS = 1000
+
+# the checkers judge bits alone; the read and standby figures stay within 0.5% of a 200 ps, reltol 1e-4 run
+RELTOL = {"checker64": 5e-3, "checker16": 5e-3, "read": 1e-3, "standby": 1e-3}
 WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat"}
 
 TITLE = {
@@ -102,11 +106,12 @@ def deck(name):
         out.append(f"XLQ{bit} ql{bit} q{bit} vbench 0 sg13g2_inv_1")
         out.append(f"CQ{bit} q{bit} 0 10f")
     out.append("")
-    out.append(".option method=gear")
+    out.append(f".option method=trap klu reltol={RELTOL[name]:g}")
     out.append(".control")
     out.append("set num_threads=1")
     out.append("save " + " ".join(PROBES[name]))
     out.append(f"tran 10p {stop_ns:g}n 0 {MAX_STEP_PS}p")
+    out.append("rusage all")
     out.append("set wr_singlescale")
     out.append("set wr_vecnames")
     out.append(f"wrdata {WAVE_FILE[name]} " + " ".join(PROBES[name]))

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""Wall time of every simulator run that signoff left under a folder, with their sum and the longest."""
+
+import argparse
+import sys
+from pathlib import Path
+
+
+def run_times(folder):
+    # a run's command file is written as it starts and its log last touched as it ends
+    times = []
+    for command in sorted(Path(folder).rglob("run.log.cmd")):
+        log = command.with_name("run.log")
+        if not log.is_file():
+            raise ValueError(f"{command}: no run.log beside it")
+        seconds = log.stat().st_mtime - command.stat().st_mtime
+        if seconds < 0:
+            raise ValueError(f"{log}: older than its command file")
+        times.append((seconds, str(command.parent)))
+    if not times:
+        raise ValueError(f"{folder}: no simulator runs")
+    return times
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default="build/signoff")
+    args = parser.parse_args(argv)
+    try:
+        times = run_times(args.folder)
+    except ValueError as error:
+        print(f"run_times: {error}", file=sys.stderr)
+        return 1
+    longest, where = max(times)
+    total = sum(seconds for seconds, _ in times)
+    print(f"runs = {len(times)}")
+    print(f"run_minutes_total = {total / 60:.1f}")
+    print(f"run_minutes_longest = {longest / 60:.1f} ({where})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
