@@ -71,8 +71,27 @@ Both commands set up everything they need on a fresh machine with the tools belo
 build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the whole sign-off, as CI does.
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`,
-Python 3 with NumPy, and `signoff`, the sign-off command. Only a run that ends in SIGNOFF PASS is signed
+Python 3 with NumPy and the klayout module, and `signoff`, the sign-off command. Only a run that ends in SIGNOFF PASS is signed
 off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pending lists what is open.
+
+## Layout rules
+
+measure/rules.py measures two of the kit's rules on every top cell of the GDS files it is given, each cell
+flattened, apart from the kit's own deck. The layers and their derivations (N+ Activ, PWell, substrate tie)
+follow the Layer Table and the Special Layer Configuration of the SG13G2 Layout Rules. It prints:
+
+| Figure | Rule |
+|---|---|
+| lu_b_violations | pieces of N+ Activ in PWell farther than 20 um from a substrate tie (LU.b) |
+| lu_b_max_distance_um | the farthest point of N+ Activ in PWell from its nearest tie, left out when there is N+ but no tie |
+| wide_space_m1_violations | spaces beside a wide Metal1 line under M1.e or M1.f |
+| wide_space_m2_violations to wide_space_m5_violations | the same under Mn.e or Mn.f |
+| wide_space_tm2_violations | spaces beside a wide TopMetal2 line under TM2.bR, outside IND |
+
+Distances are Euclidean, and only drawing datatypes are read. A file that is missing or unreadable, has
+no top cell, or has a top cell without Activ or without any metal makes the script exit non-zero
+(`--rules lu_b` or `--rules wide_space` measures one set alone). The drawn core does not exist yet, so
+no figure of the macro has been measured.
 
 ## Files
 
@@ -81,7 +100,7 @@ off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pend
 | spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
 | rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
 | tb/ | testbench decks; checker64, checker16, read and standby are typed out by scripts/gen_benches.py from measure/patterns.py |
-| measure/ | the measurements that the post scripts of the testbenches make |
+| measure/ | the measurements that the post scripts of the testbenches make, and rules.py, the project's own measurement of two layout rules |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
 | tests/ | tests of the measurements |
