@@ -1,10 +1,11 @@
 COSIM_SOURCES = rtl/seq_cosim.v rtl/seq.sv
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/phetimedsram.toml
 
-.PHONY: all setup cosim generated check-generated test macro signoff clean
+.PHONY: all setup cosim layout generated check-generated test macro signoff clean
 
-all: cosim check-generated
+all: cosim check-generated layout
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -18,6 +19,10 @@ build/cosim/seq_cosim.so: $(COSIM_SOURCES)
 	mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen -- --top-module seq_cosim $(addprefix ../../,$(COSIM_SOURCES))
 	test -f $@
+
+# the drawn core, one GDS a cell in build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py
 
 # the array, the top netlist and the macro testbenches are typed out by scripts
 generated:

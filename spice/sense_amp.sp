@@ -7,13 +7,20 @@ XPI2 DLB SAE SB VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u 
 
 * latch pair, 0.3 um long for matching (offset sigma near 5 mV), no wider than that needs
 * because the latch nodes load the data lines through the isolation devices
-XN1 S SB TAIL VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XN2 SB S TAIL VSS sg13_lv_nmos w=2.5u l=0.3u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-XP1 S SB VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XP2 SB S VDD VDD sg13_lv_pmos w=1.5u l=0.3u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* Each side is two equal halves (2.5 um and 1.5 um in all) because the layout places the
+* pairs in common centroid, A B B A, and extraction finds four devices each.
+XN1A S SB TAIL VSS sg13_lv_nmos w=1.25u l=0.3u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XN2A SB S TAIL VSS sg13_lv_nmos w=1.25u l=0.3u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XN2B SB S TAIL VSS sg13_lv_nmos w=1.25u l=0.3u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XN1B S SB TAIL VSS sg13_lv_nmos w=1.25u l=0.3u ng=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u
+XP1A S SB VDD VDD sg13_lv_pmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XP2A SB S VDD VDD sg13_lv_pmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XP2B SB S VDD VDD sg13_lv_pmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+XP1B S SB VDD VDD sg13_lv_pmos w=0.75u l=0.3u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 
-* tail, resolves 100 mV at ss within 0.1 ns
-XNT TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* tail, resolves 100 mV at ss within 0.1 ns, in two halves placed one each side of the pairs
+XNTA TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XNTB TAIL SAE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * SAE inverted and delayed
 XPE1 SAEB SAE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
