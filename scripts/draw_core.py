@@ -108,7 +108,7 @@ class Block:
     def square(self, layer, x, y, size):
         self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
-    def place(self, columns, fingers, mirrored):
+    def place(self, columns, mirrored):
         # the two devices of a column have their first gates in line
         x = 0
         for column in columns:
@@ -123,7 +123,7 @@ class Block:
                 if device["kind"][0] != row:
                     raise LayoutError(f"{self.cell.name}: {name} is in the wrong row")
                 pcell = self.layout.create_cell(device["kind"], "SG13_dev", {
-                    "w": device["w"], "l": device["l"], "ng": str(fingers.get(name, device["ng"]))})
+                    "w": device["w"], "l": device["l"], "ng": device["ng"]})
                 if pcell is None:
                     raise LayoutError(f"the kit's {device['kind']} PCell is missing")
                 mirror = name in mirrored
@@ -254,6 +254,9 @@ class Block:
             self.square(METAL1, x, track, VIA_PAD)
             self.square(VIA1, x, track, VIA_SIZE)
 
+        # Gates, with a poly contact beyond the row. Facing gates of one net a few nm apart (fingers
+        # of unequal length) share the first one's via, and their Metal1 overlaps.
+        vias = []
         # gates, with a poly contact beyond the row
         for channel, net, x, row, gate in self.terminals:
             if channel != "middle":
@@ -267,7 +270,12 @@ class Block:
             self.square(CONT, x, contact, CONT_SIZE)
             self.box(METAL1, x - VIA_PAD // 2, contact - 145 if row == "n" else contact + 145,
                      x + VIA_PAD // 2, track + 145 if row == "n" else track - 145)
-            self.square(VIA1, x, track, VIA_SIZE)
+            near = [abs(x - other) for key, other in vias if key == (net, track)]
+            if any(0 < gap < 470 for gap in near) and min(near) >= VIA_PAD:
+                raise LayoutError(f"{self.cell.name}: gates of {net} are {min(near)} nm apart")
+            if not any(gap < VIA_PAD for gap in near):
+                self.square(VIA1, x, track, VIA_SIZE)
+                vias.append(((net, track), x))
 
         for net, slot in links.items():
             ys = [track_y(channel, net) for channel in channels[net]]
@@ -308,14 +316,14 @@ class Block:
                 self.box(PSD, box.left - 180, flip["p"](box.top) - 300, box.right + 180, flip["p"](box.bottom) + 300)
 
 
-def draw(layout, cell, columns, fingers=None, isolated=(), mirrored=()):
+def draw(layout, cell, columns, isolated=(), mirrored=()):
     ports, devices = read_schematic(cell)
     placed = [name for column in columns for name in column if name not in (None, "tap")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{cell}: placed {' '.join(placed)}, not placed {' '.join(sorted(missing))}")
     block = Block(layout, cell, devices)
-    block.place(columns, fingers or {}, mirrored)
+    block.place(columns, mirrored)
     block.route(ports, isolated)
     return block.cell
 
@@ -348,6 +356,15 @@ def main():
         ("XPK1", "XNK1"), ("XPK2", "XNK2"), ("XPQ", "XNQ"), ("tap", "tap")],
         isolated=("S", "SB"),
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
+
+    # comparator and stop latch, each CMOS pair in one column
+    cells["rep_cmp"] = draw(layout, "rep_cmp", [
+        ("tap", "tap"), ("XPU5", None), (None, "XN1"), ("XP1", None), ("XP2", None), (None, "XN2"),
+        ("XPU1", "XT1"), ("XPU2", None), ("XPU3", "XT2"), ("XPU4", None), ("XPC", "XNC"),
+        ("XPS1", "XNS1"), ("XPS2", "XNS2"), (None, "XNK1"), ("XPS3", "XNS3"), ("XPS4", "XNS4"),
+        (None, "XNK2"), ("XPF", "XNF"), ("tap", "tap"), ("XPD1", "XND1"), ("XPD2", "XND2"),
+        ("XPT", "XNT"), ("XPA", "XNA"), ("XPM1", "XNM1"), ("XPM2", "XNM2"), ("XPM3", "XNM3"),
+        ("tap", "tap")])
 
     for cell in cells.values():
         write(layout, cell)

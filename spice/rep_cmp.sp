@@ -39,8 +39,9 @@ XNM3 ARM ARMN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 
 * Stop latch in one AOI22 gate, STOPB = not(ARM and CROSS or WLENI and STOPI), so SAE is two
 * stages from CROSS. It clears while WLENI is low. The 3 um set stack drives the SAE driver.
-XNS1 STOPB CROSS NS1 VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNS2 NS1 ARM VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Devices of 3 um and more are drawn as fingers of at most 2.5 um, and ng gives their number.
+XNS1 STOPB CROSS NS1 VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
+XNS2 NS1 ARM VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.51p as=1.02p pd=3.68u ps=7.36u
 XNS3 STOPB STOPI NS2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XNS4 NS2 WLENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XPS1 PS1 CROSS VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -63,11 +64,11 @@ XPD1 STOPA STOPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd
 XND1 STOPA STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPD2 STOPC STOPA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XND2 STOPC STOPA VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XPT STOP STOPC VDD VDD sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPT STOP STOPC VDD VDD sg13_lv_pmos w=5u l=0.2u ng=2 ad=0.85p as=1.7p pd=5.68u ps=11.36u
 XNT STOP STOPC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * SAE into four sense amplifiers and 20 fF of wire, 0.15 ns edges at ss, the PMOS a little
 * long to cut its standby leakage
-XPA SAE STOPB VDD VDD sg13_lv_pmos w=10u l=0.15u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XNA SAE STOPB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XPA SAE STOPB VDD VDD sg13_lv_pmos w=10u l=0.15u ng=4 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+XNA SAE STOPB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 .ends
