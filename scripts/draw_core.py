@@ -19,6 +19,8 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
@@ -32,7 +34,7 @@ TRACK_PITCH = 500
 LINK_PITCH = 500
 GAP_SAME_WELL = 500
 GAP_OTHER_WELL = 1300
-TAP_HEIGHT = 1000
+TAP_MINIMUM = 420
 GATE_CONTACT_LIFT = 450
 CHANNEL_START = 600
 ISOLATION = 3
@@ -117,7 +119,7 @@ class Block:
                 if name is None:
                     continue
                 if name == "tap":
-                    parts.append((row, "tap", pya.Box(0, 0, 300, TAP_HEIGHT), None, None, 150, False))
+                    parts.append((row, "tap", pya.Box(0, 0, 300, TAP_MINIMUM), None, None, 150, False))
                     continue
                 device = self.devices[name]
                 if device["kind"][0] != row:
@@ -143,13 +145,22 @@ class Block:
             x = right + GAP_SAME_WELL
         self.width = x - GAP_SAME_WELL
 
+        # taps as tall as the devices of their row
+        for row in "pn":
+            height = max([box.top for r, kind, box, *_ in self.items if r == row and kind != "tap"],
+                         default=TAP_MINIMUM)
+            for index, item in enumerate(self.items):
+                if item[0] == row and item[1] == "tap":
+                    box = item[2]
+                    self.items[index] = item[:2] + (pya.Box(box.left, 0, box.right, max(height, TAP_MINIMUM)),) + item[3:]
+
     def body(self, row):
         nets = {item[4]["b"] for item in self.items if item[0] == row and item[4]}
         if len(nets) > 1:
             raise LayoutError(f"{self.cell.name}: bodies on {' '.join(sorted(nets))} in one row")
         return nets.pop() if nets else None
 
-    def route(self, ports, isolated):
+    def route(self, ports, isolated=(), spines=None):
         metal1 = self.layout.layer(*METAL1)
         gatpoly = self.layout.layer(*GATPOLY)
         n_height = max([box.top for row, _, box, *_ in self.items if row == "n"], default=0)
@@ -199,6 +210,13 @@ class Block:
             for side in found.values():
                 side.append(links[net])
 
+        # a spine net's first track runs on to its spines, beyond every link
+        for net, xs in (spines or {}).items():
+            if net not in channels:
+                raise LayoutError(f"{self.cell.name}: {net} reaches no device")
+            first = next(c for c in ("below", "middle", "above") if c in channels[net])
+            channels[net][first].extend(xs)
+
         tracks = {}
         for channel in ("below", "middle", "above"):
             spans = {}
@@ -231,11 +249,11 @@ class Block:
         for row, kind, box, pcell, device, shift, mirror in self.items:
             if kind == "tap":
                 x = box.left + 150
-                bottom, top = sorted((flip[row](0), flip[row](TAP_HEIGHT)))
+                bottom, top = sorted((flip[row](box.bottom), flip[row](box.top)))
                 self.box(ACTIV, box.left, bottom, box.right, top)
                 if row == "n":
                     self.box(PSD, box.left - 100, bottom - 100, box.right + 100, top + 100)
-                for y in range(bottom + 150, top - 70, 340):
+                for y in range(bottom + 150, top - 149, 340):
                     self.square(CONT, x, y, CONT_SIZE)
                 self.box(METAL1, x - 80, bottom + 20, x + 80, top - 20)
             else:
@@ -288,6 +306,9 @@ class Block:
                 y = track_y(channel, net)
                 self.box(METAL2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
 
+        self.spine_y = {net: track_y(next(c for c in ("below", "middle", "above") if c in channels[net]), net)
+                        for net in spines or {}}
+
         # ports, on a Metal2 track
         for net in ports:
             found = [channel for channel in ("below", "above", "middle") if net in tracks[channel][0]]
@@ -328,6 +349,66 @@ def draw(layout, cell, columns, isolated=(), mirrored=()):
     return block.cell
 
 
+def draw_replica(layout, cells, cell_columns, periphery_columns):
+    ports, devices = read_schematic("replica_col")
+
+    # The dummy cell is drawn once from cell 0, and every cell must be its copy.
+    template, wordlines = {}, []
+    for index in range(cells):
+        names = [name for name in devices if name.endswith(f"_{index}")]
+        wordline = devices[f"XA1_{index}"]["g"]
+        wordlines.append(wordline)
+        rename = {f"Q{index}": "Q", wordline: "WL"}
+        for name in names:
+            device = dict(devices.pop(name))
+            for pin in "dgs":
+                device[pin] = rename.get(device[pin], device[pin])
+            base = name.rsplit("_", 1)[0]
+            if template.setdefault(base, device) != device:
+                raise LayoutError(f"replica_col: {name} differs from cell 0")
+    dummy = Block(layout, "replica_dummy", template)
+    dummy.place(cell_columns, ())
+    periphery = Block(layout, "replica_periphery", devices)
+    periphery.place(periphery_columns, ())
+
+    # Metal3 spines beside the column carry its nets from cell to cell, RBL nearest and apart from
+    # the rest. The periphery is moved left so that its links stay clear of them.
+    start = dummy.width + 3 * LINK_PITCH
+    spine = {"RBL": start}
+    for index, net in enumerate(["RWL", "VDD", "VSSA", "VSS", "PCH_N"]):
+        spine[net] = start + 4 * LINK_PITCH + 2 * LINK_PITCH * index
+    offset = dummy.width - periphery.width
+    dummy.route((), spines={"RBL": [spine["RBL"]], "VDD": [spine["VDD"]], "VSSA": [spine["VSSA"]],
+                            "VSS": [spine["VSS"]], "WL": [spine["RWL"], spine["VSS"]]})
+    periphery.route((), spines={net: [spine[net] - offset] for net in ("RBL", "VDD", "VSS", "PCH_N")})
+
+    top = Block(layout, "replica_col", {})
+    dummy_box = dummy.cell.bbox()
+    periphery_box = periphery.cell.bbox()
+    vias = {net: [] for net in spine}
+    top.cell.insert(pya.CellInstArray(periphery.cell.cell_index(), pya.Trans(offset, 0)))
+    for net in ("RBL", "VDD", "VSS", "PCH_N"):
+        vias[net].append(periphery.spine_y[net])
+    pitch = dummy_box.height() + CHANNEL_START
+    base = periphery_box.top + CHANNEL_START - dummy_box.bottom
+    for index, wordline in enumerate(wordlines):
+        y = base + index * pitch
+        top.cell.insert(pya.CellInstArray(dummy.cell.cell_index(), pya.Trans(0, y)))
+        for net in ("RBL", "VDD", "VSSA", "VSS"):
+            vias[net].append(y + dummy.spine_y[net])
+        vias[wordline if wordline in spine else "missing"].append(y + dummy.spine_y["WL"])
+    for net, ys in vias.items():
+        x = spine[net]
+        for y in ys:
+            top.square(VIA2, x, y, VIA_SIZE)
+        top.box(METAL3, x - 120, min(ys) - 145, x + 120, max(max(ys) + 145, min(ys) + 1000))
+        top.box(METAL3_PIN, x - 120, min(ys) - 145, x + 120, min(ys) + 145)
+        top.cell.shapes(layout.layer(*METAL3_TEXT)).insert(pya.Text(net, pya.Trans(x, min(ys))))
+    if set(ports) != set(spine):
+        raise LayoutError(f"replica_col: ports {' '.join(ports)} are not the spines")
+    return top.cell
+
+
 def write(layout, cell):
     os.makedirs(OUT, exist_ok=True)
     options = pya.SaveLayoutOptions()
@@ -365,6 +446,15 @@ def main():
         (None, "XNK2"), ("XPF", "XNF"), ("tap", "tap"), ("XPD1", "XND1"), ("XPD2", "XND2"),
         ("XPT", "XNT"), ("XPA", "XNA"), ("XPM1", "XNM1"), ("XPM2", "XNM2"), ("XPM3", "XNM3"),
         ("tap", "tap")])
+
+    # Dummy cells stacked as a column, with the bitline precharge and the column's loads below.
+    # The access device sits at the spine side to keep RBL short.
+    cells["replica_col"] = draw_replica(layout, 16, [
+        ("tap", "tap"), ("XP1", "XN1"), ("XP2", "XN2"), (None, "XA2"), (None, "XA1")], [
+        ("tap", "tap"), ("XPC", None), ("XPE", "XWA"), ("XRG", "XWB"), ("XRG1", None), ("XRG2", None),
+        ("XRG3", None), ("XDC", None), ("XDE", None), ("XSI", "XST"), ("XSP1", "XSN1"), ("XSP2", "XSN2"),
+        ("tap", "tap"), ("XSPT", None), ("XSPP", None), ("XSPE", None), ("XSXP", "XSXN"), ("XSRP", "XSRN"),
+        ("XSRW", None), ("tap", "tap")])
 
     for cell in cells.values():
         write(layout, cell)

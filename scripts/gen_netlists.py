@@ -55,7 +55,7 @@ def top_netlist():
         out.append(f"XPRE{c} BL{c} BLB{c} PCH_N VDD precharge")
     out.append("")
     out.append("* replica column and comparator")
-    out.append("XREP RBL RWL PCH_N VDD VSS replica_col")
+    out.append("XREP RBL RWL PCH_N VDD VSS VSS replica_col")
     out.append("XCMP RBL VREF RDEN RWL WLENI STOP SAE VDD VSS rep_cmp")
     out.append("")
     for b in range(BITS):

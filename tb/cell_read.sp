@@ -63,7 +63,7 @@ Xsa dl dlb pch_n sae q vdd 0 sense_amp
 Xbq qload q vdd 0 sg13g2_buf_1
 
 * replica column on the same controls
-Xrep rbl rwl pch_n vdd 0 replica_col
+Xrep rbl rwl pch_n vdd 0 0 replica_col
 
 .control
 set num_threads=1
