@@ -33,7 +33,6 @@ TRACK_WIDTH = 240
 TRACK_PITCH = 500
 LINK_PITCH = 500
 GAP_SAME_WELL = 500
-GAP_OTHER_WELL = 1300
 TAP_MINIMUM = 420
 GATE_CONTACT_LIFT = 450
 CHANNEL_START = 600
@@ -122,6 +121,9 @@ class Block:
                     parts.append((row, "tap", pya.Box(0, 0, 300, TAP_MINIMUM), None, None, 150, False))
                     continue
                 device = self.devices[name]
+                finger = round(float(device["w"].rstrip("u")) * 1000) / int(device["ng"])
+                if finger < 300 and finger % 10:
+                    raise LayoutError(f"{self.cell.name}: the PCell draws no contacts for {name}'s fingers")
                 if device["kind"][0] != row:
                     raise LayoutError(f"{self.cell.name}: {name} is in the wrong row")
                 pcell = self.layout.create_cell(device["kind"], "SG13_dev", {
