@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/phetimedsram.toml
 
-.PHONY: all setup cosim layout generated check-generated test macro signoff clean
+.PHONY: all setup cosim layout picture generated check-generated test macro signoff clean
 
 all: cosim check-generated layout
 
@@ -23,6 +23,10 @@ build/cosim/seq_cosim.so: $(COSIM_SOURCES)
 # the drawn core, one GDS a cell in build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py
+
+# doc/drawn_core.png, committed
+picture: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/core_picture.py
 
 # the array, the top netlist and the macro testbenches are typed out by scripts
 generated:

@@ -82,6 +82,7 @@ off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pend
 | rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
 | tb/ | testbench decks; checker64, checker16, read and standby are typed out by scripts/gen_benches.py from measure/patterns.py |
 | measure/ | the measurements that the post scripts of the testbenches make |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review and the design failures |
+| signoff/ | the configuration, the locked limits and the pending list; one configuration of kind analog for each drawn cell |
+| scripts/draw_core.py | the drawn core: precharge, sense_amp, rep_cmp and replica_col as GDS in build/gds (`make layout`) |
+| doc/ | the design review, the design failures and the drawn core |
 | tests/ | tests of the measurements |
