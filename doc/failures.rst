@@ -105,3 +105,70 @@ Sequencer library built from a failed compile, and $ROOT in a library cell
 exists. signoff fills in ``$ROOT`` only in decks and the files they include, not in a listed cell, so
 d_cosim could not load the library from a cell file. spice/sequencer.sp is therefore included by the
 macro testbenches and is not a listed cell.
+
+Sign-off too costly to land
+---------------------------
+
+A fresh ``.ci/run`` took 5,284 s on 8 partly busy cores and failed, because checker16 at sf had not
+finished within its 60 minutes. Its simulations used about 450 CPU-minutes, with checker64 alone at
+87. Almost all of a macro run is spent evaluating the 2,600 PSP devices, about 15 ms a Newton
+iteration, so the only lever is the count of iterations. Single runs of the read testbench at tt and
+27 C, run directly in ngspice from its signoff run folder on a shared machine, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Iterations
+     - Time points
+     - CPU (s)
+     - Split (mV)
+     - Clock to Q (ns)
+   * - gear, Sparse, 200 ps maximum step (first cut, from ``signoff sim``)
+     - 
+     - 
+     - about 360
+     - 179.5 to 186.1
+     - 2.576 to 2.584
+   * - gear, KLU, 200 ps
+     - 15,015
+     - 4,274
+     - 276
+     - 179.4 to 186.3
+     - 2.576 to 2.584
+   * - trap, KLU, 1 ns, reltol 1e-3
+     - 10,799
+     - 2,775
+     - 180
+     - 179.6 to 186.4
+     - 2.585 to 2.597
+   * - the same, inputs moved onto the falling clock edge
+     - 10,158
+     - 2,595
+     - 185
+     - 179.6 to 186.4
+     - 2.585 to 2.597
+   * - trap, KLU, 1 ns, reltol 5e-3, inputs on the falling edge
+     - 6,128
+     - 1,260
+     - 115
+     - 180.6 to 189.2
+     - 2.629 to 2.638
+   * - trap, KLU, 1 ns, reltol 1e-2
+     - 5,102
+     - 955
+     - 98
+     - read failed
+     - read failed
+
+Several other settings moved nothing or broke the run. abstol, vntol, itl4, trtol, a 2 ns maximum step
+and slower bridge ramps each changed the count by less than 2%. A charge tolerance of 1e-12 halved
+the time points but put the split near 210 mV and clock to Q at 5.3 ns on some reads, and one run
+read wrong words, so the default stays. With trap, an xmu of 0.3 or a larger adc bridge delay
+stopped the run with "timestep too small" at VREF.
+
+The read and standby testbenches now run trap with KLU, a 1 ns maximum step and reltol 1e-3, within
+0.5% of the first cut's figures. The checkers judge bits alone and run reltol 5e-3. The testbench
+inputs change on the falling clock edge, 10 ns after the access begins, so their burst of time
+points joins the edge's own. checker64 at tt then read all 256 bits in 19.1 CPU-minutes through
+``signoff sim`` (71,911 iterations, 15,137 time points), against about 87 before.
