@@ -9,6 +9,7 @@ module seq (
   output logic       WLEN,
   output logic       RDEN,
   output logic       WP,
+  output logic       AWAKE,
   output logic [3:0] RA,
   output logic [3:0] CS,
   output logic [3:0] WD
@@ -31,6 +32,12 @@ module seq (
       CS <= 4'b0001 << A[1:0];
       WD <= D;
     end
+  end
+
+  // array ground: the footer is on from the first edge with CE high to the first edge with CE low
+  always_ff @(posedge CLK or negedge RSTN) begin
+    if (!RSTN) AWAKE <= 1'b0;
+    else       AWAKE <= CE;
   end
 
   // access toggles

@@ -4,11 +4,12 @@
 //   in[13] CLK    in[12] RSTN   in[11] CE     in[10] WE
 //   in[9:4] A[5:0]              in[3:0] D[3:0]
 //
+//   out[16] AWAKE
 //   out[15] PRE_N  out[14] WLEN  out[13] RDEN  out[12] WP
 //   out[11:8] RA[3:0]  out[7:4] CS[3:0]  out[3:0] WD[3:0]
 module seq_cosim (
   input  [13:0] in,
-  output [15:0] out
+  output [16:0] out
 );
 
   seq sequencer (
@@ -22,6 +23,7 @@ module seq_cosim (
     .WLEN  (out[14]),
     .RDEN  (out[13]),
     .WP    (out[12]),
+    .AWAKE (out[16]),
     .RA    (out[11:8]),
     .CS    (out[7:4]),
     .WD    (out[3:0])

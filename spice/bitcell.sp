@@ -1,9 +1,9 @@
 * 6T cell on logic rules
-.subckt bitcell BL BLB WL VDD VSS
+.subckt bitcell BL BLB WL VDD VSSA VSS
 
-* pull-downs at minimum length, where the lv NMOS leaks least
-XN1 Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XN2 QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* pull-downs at minimum length, where the lv NMOS leaks least, sources on the array ground
+XN1 Q QB VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XN2 QB Q VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * pull-ups, longer than the access so that it wins a write with margin
 XP1 Q QB VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -1,12 +1,12 @@
 * access sequencer, rtl/seq.sv compiled by verilator (make cosim) and run in d_cosim
-.subckt sequencer CLK RSTN CE WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 PRE_N WLEN RDEN WP RA3 RA2
+.subckt sequencer CLK RSTN CE WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 WLEN RDEN WP AWAKE RA3 RA2
 + RA1 RA0 CS3 CS2 CS1 CS0 WD3 WD2 WD1 WD0 VDD VSS
 
 * include this file from the deck rather than listing it as a library cell, because signoff
 * substitutes $ROOT only in decks and the files they include
 
 * delays from sg13g2_stdcell_slow_1p08V_125C.lib at 97 ps input slew
-*   dfrbp_1 clock to Q, 0.35 ns into 5 fF (RA, CS, WD) and 0.38 ns into 12 fF (toggle flops)
+*   dfrbp_1 clock to Q, 0.35 ns into 5 fF (RA, CS, WD, AWAKE) and 0.38 ns into 12 fF (toggle flops)
 *   xor2_1, 0.19 ns into 5 fF
 *   inv_1 clocking the falling-edge flops, 0.10 ns into 10 fF
 * d_cosim gives the 0.35 ns flop less half of the 0.1 ns dac ramp, and the strobe buffers add the
@@ -23,27 +23,26 @@ ain [%vd(CLK VSS) %vd(RSTN VSS) %vd(CE VSS) %vd(WE VSS) %vd(A5 VSS) %vd(A4 VSS) 
 
 * logic
 aseq [clk_d rstn_d ce_d we_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d]
-+ [pre_n_q wlen_q rden_q wp_q ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
++ [awake_d pre_n_q wlen_q rden_q wp_q ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
 + seq_logic
 .model seq_logic d_cosim(simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.30n)
 
-* strobe gates
-apre_n pre_n_q pre_n_d seq_strobe
+* strobe gates; PRE_N is the same signal as WLEN, so it takes WLEN's gate and buffer
 awlen wlen_q wlen_d seq_strobe
 arden rden_q rden_d seq_strobe
 awp wp_q wp_d seq_strobe
 .model seq_strobe d_buffer(rise_delay=0.22n fall_delay=0.32n input_load=0)
 
 * output bridges
-aout [pre_n_d wlen_d rden_d wp_d ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
-+ [%vd(pre_n_a VSS) %vd(wlen_a VSS) %vd(rden_a VSS) %vd(wp_a VSS) %vd(ra3_a VSS) %vd(ra2_a VSS)
+aout [awake_d wlen_d rden_d wp_d ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
++ [%vd(awake_a VSS) %vd(wlen_a VSS) %vd(rden_a VSS) %vd(wp_a VSS) %vd(ra3_a VSS) %vd(ra2_a VSS)
 + %vd(ra1_a VSS) %vd(ra0_a VSS) %vd(cs3_a VSS) %vd(cs2_a VSS) %vd(cs1_a VSS) %vd(cs0_a VSS)
 + %vd(wd3_a VSS) %vd(wd2_a VSS) %vd(wd1_a VSS) %vd(wd0_a VSS)] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=0.1n t_fall=0.1n)
 
 * output drivers, buf_2 on RDEN and WP because each fans out to 16 column slices
-XPRE_N PRE_N pre_n_a VDD VSS sg13g2_buf_1
 XWLEN WLEN wlen_a VDD VSS sg13g2_buf_1
+XAWAKE AWAKE awake_a VDD VSS sg13g2_buf_1
 XRDEN RDEN rden_a VDD VSS sg13g2_buf_2
 XWP WP wp_a VDD VSS sg13g2_buf_2
 XRA3 RA3 ra3_a VDD VSS sg13g2_buf_1

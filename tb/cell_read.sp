@@ -18,22 +18,22 @@ Xbwd wd 0 vdd 0 sg13g2_buf_1
 
 * column 0, the read cell at row 0 through an ammeter, 15 idle cells holding 1 on BL
 Vicell bl0 blc 0
-Xc0 blc blb0 wl vdd 0 bitcell
-Xc1 bl0 blb0 0 vdd 0 bitcell
-Xc2 bl0 blb0 0 vdd 0 bitcell
-Xc3 bl0 blb0 0 vdd 0 bitcell
-Xc4 bl0 blb0 0 vdd 0 bitcell
-Xc5 bl0 blb0 0 vdd 0 bitcell
-Xc6 bl0 blb0 0 vdd 0 bitcell
-Xc7 bl0 blb0 0 vdd 0 bitcell
-Xc8 bl0 blb0 0 vdd 0 bitcell
-Xc9 bl0 blb0 0 vdd 0 bitcell
-Xc10 bl0 blb0 0 vdd 0 bitcell
-Xc11 bl0 blb0 0 vdd 0 bitcell
-Xc12 bl0 blb0 0 vdd 0 bitcell
-Xc13 bl0 blb0 0 vdd 0 bitcell
-Xc14 bl0 blb0 0 vdd 0 bitcell
-Xc15 bl0 blb0 0 vdd 0 bitcell
+Xc0 blc blb0 wl vdd 0 0 bitcell
+Xc1 bl0 blb0 0 vdd 0 0 bitcell
+Xc2 bl0 blb0 0 vdd 0 0 bitcell
+Xc3 bl0 blb0 0 vdd 0 0 bitcell
+Xc4 bl0 blb0 0 vdd 0 0 bitcell
+Xc5 bl0 blb0 0 vdd 0 0 bitcell
+Xc6 bl0 blb0 0 vdd 0 0 bitcell
+Xc7 bl0 blb0 0 vdd 0 0 bitcell
+Xc8 bl0 blb0 0 vdd 0 0 bitcell
+Xc9 bl0 blb0 0 vdd 0 0 bitcell
+Xc10 bl0 blb0 0 vdd 0 0 bitcell
+Xc11 bl0 blb0 0 vdd 0 0 bitcell
+Xc12 bl0 blb0 0 vdd 0 0 bitcell
+Xc13 bl0 blb0 0 vdd 0 0 bitcell
+Xc14 bl0 blb0 0 vdd 0 0 bitcell
+Xc15 bl0 blb0 0 vdd 0 0 bitcell
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)={vdd} v(xc3.qb)=0
 .ic v(xc4.q)={vdd} v(xc4.qb)=0 v(xc5.q)={vdd} v(xc5.qb)=0 v(xc6.q)={vdd} v(xc6.qb)=0
@@ -63,7 +63,7 @@ Xsa dl dlb pch_n sae q vdd 0 sense_amp
 Xbq qload q vdd 0 sg13g2_buf_1
 
 * replica column on the same controls
-Xrep rbl rwl pch_n vdd 0 replica_col
+Xrep rbl rwl pch_n vdd 0 0 replica_col
 
 .control
 set num_threads=1

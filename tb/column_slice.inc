@@ -7,24 +7,24 @@ XDEC RA3 RA2 RA1 RA0 WLEN RDEN PRE_N STOP WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 
 + WL1 WL0 RWL WLENI PCH_N VDD 0 rowdec
 
 * column 0
-XC0 BL0 BLB0 WL0 VDD 0 bitcell
-XC1 BL0 BLB0 WL1 VDD 0 bitcell
-XC2 BL0 BLB0 WL2 VDD 0 bitcell
-XC3 BL0 BLB0 WL3 VDD 0 bitcell
-XC4 BL0 BLB0 WL4 VDD 0 bitcell
-XC5 BLC5 BLBC5 WL5 VDD 0 bitcell
+XC0 BL0 BLB0 WL0 VDD 0 0 bitcell
+XC1 BL0 BLB0 WL1 VDD 0 0 bitcell
+XC2 BL0 BLB0 WL2 VDD 0 0 bitcell
+XC3 BL0 BLB0 WL3 VDD 0 0 bitcell
+XC4 BL0 BLB0 WL4 VDD 0 0 bitcell
+XC5 BLC5 BLBC5 WL5 VDD 0 0 bitcell
 VCELL BL0 BLC5 0
 VCELLB BLB0 BLBC5 0
-XC6 BL0 BLB0 WL6 VDD 0 bitcell
-XC7 BL0 BLB0 WL7 VDD 0 bitcell
-XC8 BL0 BLB0 WL8 VDD 0 bitcell
-XC9 BL0 BLB0 WL9 VDD 0 bitcell
-XC10 BL0 BLB0 WL10 VDD 0 bitcell
-XC11 BL0 BLB0 WL11 VDD 0 bitcell
-XC12 BL0 BLB0 WL12 VDD 0 bitcell
-XC13 BL0 BLB0 WL13 VDD 0 bitcell
-XC14 BL0 BLB0 WL14 VDD 0 bitcell
-XC15 BL0 BLB0 WL15 VDD 0 bitcell
+XC6 BL0 BLB0 WL6 VDD 0 0 bitcell
+XC7 BL0 BLB0 WL7 VDD 0 0 bitcell
+XC8 BL0 BLB0 WL8 VDD 0 0 bitcell
+XC9 BL0 BLB0 WL9 VDD 0 0 bitcell
+XC10 BL0 BLB0 WL10 VDD 0 0 bitcell
+XC11 BL0 BLB0 WL11 VDD 0 0 bitcell
+XC12 BL0 BLB0 WL12 VDD 0 0 bitcell
+XC13 BL0 BLB0 WL13 VDD 0 0 bitcell
+XC14 BL0 BLB0 WL14 VDD 0 0 bitcell
+XC15 BL0 BLB0 WL15 VDD 0 0 bitcell
 
 * precharge of the four bitline pairs and the data lines
 XPRE0 BL0 BLB0 PCH_N VDD precharge
@@ -35,7 +35,7 @@ XDLP DL DLB PCH_N VDD precharge
 
 XMUX BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 CS3 CS2 CS1 CS0 RDEN WP WD DL DLB VDD 0 colmux
 XSA DL DLB PCH_N SAE Q VDD 0 sense_amp
-XREP RBL RWL PCH_N VDD 0 replica_col
+XREP RBL RWL PCH_N VDD 0 0 replica_col
 XCMP RBL VREF RDEN RWL WLENI STOP SAE VDD 0 rep_cmp
 
 * wire loads as in the macro; the wordlines here see one column of cells, the rest stands as wire

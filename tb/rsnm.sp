@@ -3,7 +3,7 @@ Vdd vdd 0 {vdd}
 
 * wordline from a kit buffer, both bitlines held at VDD
 Xbwl wl vdd vdd 0 sg13g2_buf_1
-Xcell vdd vdd wl vdd 0 bitcell
+Xcell vdd vdd wl vdd 0 0 bitcell
 
 * both storage nodes forced
 * Each source carries the current of its own half alone, so a half's transfer curve is where its

@@ -39,11 +39,11 @@ Xbd0 d0 d0_src vdd 0 sg13g2_buf_1
 
 .include $ROOT/spice/sequencer.sp
 
-Xdut clk rstn ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 pre_n wlen rden wp ra3 ra2 ra1 ra0
+Xdut clk rstn ce we a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 wlen rden wp awake ra3 ra2 ra1 ra0
 + cs3 cs2 cs1 cs0 wd3 wd2 wd1 wd0 vdd 0 sequencer
 
 * output loads
-Xlpre_n pre_n_y pre_n vdd 0 sg13g2_inv_1
+Xlawake awake_y awake vdd 0 sg13g2_inv_1
 Xlwlen wlen_y wlen vdd 0 sg13g2_inv_1
 Xlrden rden_y rden vdd 0 sg13g2_inv_1
 Xlwp wp_y wp vdd 0 sg13g2_inv_1
@@ -62,7 +62,7 @@ Xlwd0 wd0_y wd0 vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(pre_n) v(wlen) v(rden) v(wp) v(ra3) v(ra2) v(ra1) v(ra0)
+save v(vdd) v(clk) v(awake) v(wlen) v(rden) v(wp) v(ra3) v(ra2) v(ra1) v(ra0)
 + v(cs3) v(cs2) v(cs1) v(cs0) v(wd3) v(wd2) v(wd1) v(wd0)
 tran 10p 106n 0 20p
 
@@ -77,7 +77,7 @@ let slots = length(slot_start)
 
 * expected level in each slot: first write, reset, write, read, idle, read
 compose want_wlen values 0 1 0 1 0 1 0 0 0 1 0
-compose want_pre_n values 0 1 0 1 0 1 0 0 0 1 0
+compose want_awake values 0 1 0 1 1 1 1 0 0 1 1
 compose want_wp values 0 1 0 1 0 0 0 0 0 0 0
 compose want_rden values 0 0 0 0 0 1 0 0 0 1 0
 compose want_ra3 values 0 1 0 1 1 1 1 1 1 0 0
@@ -115,11 +115,9 @@ while access < length(access_slot)
   let wlen_count = access + 1
   let tc = -1
   let tw = -1
-  let tp = -1
   let ts = -1
   meas tran tc when v(clk)=$&half rise=$&clock
   meas tran tw when v(wlen)=$&half rise=$&wlen_count
-  meas tran tp when v(pre_n)=$&half rise=$&wlen_count
   if access_write[access]
     meas tran ts when v(wp)=$&half rise=$&count
   else
@@ -127,14 +125,11 @@ while access < length(access_slot)
   end
   let lo = slot_start[slot]
   let hi = slot_start[slot] + 1.5n
-  if (tc lt lo) or (tc gt hi) or (tw lt tc) or (tw gt hi) or (tp lt tc) or (tp gt hi) or (ts lt tc) or (ts gt hi)
-    echo "error: access $&access strobes at $&tw $&tp $&ts, clock at $&tc"
+  if (tc lt lo) or (tc gt hi) or (tw lt tc) or (tw gt hi) or (ts lt tc) or (ts gt hi)
+    echo "error: access $&access strobes at $&tw $&ts, clock at $&tc"
     let ok = 0
   else
     let first = tw
-    if tp lt first
-      let first = tp
-    end
     if ts lt first
       let first = ts
     end
@@ -168,7 +163,7 @@ end
 * every output against its expected level, within 10% of the supply
 let from_s = strobe_from
 let from_b = bus_from
-foreach output s:wlen s:pre_n s:wp s:rden b:ra3 b:ra2 b:ra1 b:ra0 b:cs3 b:cs2 b:cs1 b:cs0 b:wd3 b:wd2 b:wd1 b:wd0
+foreach output s:wlen s:wp s:rden b:awake b:ra3 b:ra2 b:ra1 b:ra0 b:cs3 b:cs2 b:cs1 b:cs0 b:wd3 b:wd2 b:wd1 b:wd0
   strslice kind $output 0 1
   strslice signal $output 2 5
   let want = want_$signal
