@@ -52,6 +52,8 @@ READ_ROW15 = address(15, 3)
 
 def read_sequence():
     return [
+        # the first access is a read from standby, of a word preset before the bench starts
+        Access("read", READ_ROW0, 0x5),
         Access("write", READ_WORD_B, 0x5),
         Access("write", READ_WORD_A, 0x5),
         Access("read", READ_WORD_A, 0x5),
@@ -68,12 +70,50 @@ def read_sequence():
 
 
 def standby_sequence():
+    # The two words are preset, held through the standby that opens the bench, and read back.
+    # Both are then rewritten with the other data value and read again, and the last edge, with CE
+    # low, puts the macro back in standby before the clock stops low.
     return [
-        Access("write", READ_WORD_A, 0x5),
         Access("read", READ_WORD_A, 0x5),
-        Access("idle"),
+        Access("read", READ_WORD_B, 0xA),
+        Access("write", READ_WORD_A, 0xA),
+        Access("write", READ_WORD_B, 0x5),
+        Access("read", READ_WORD_A, 0xA),
+        Access("read", READ_WORD_B, 0x5),
         Access("idle"),
     ]
+
+
+# reads of the standby bench that follow the standby, and count as retention
+RETENTION_READS = 2
+
+# words held in the array when a bench starts, over a physical checkerboard
+PRESET_WORDS = {
+    "read": {READ_ROW0: 0x5},
+    "standby": {READ_WORD_A: 0x5, READ_WORD_B: 0xA},
+}
+
+# leakage window of the standby bench, after reset and before the first edge
+STANDBY_WINDOW_NS = (8.0, 18.0)
+
+# the standby bench stops its clock low after its last edge and runs on for this long
+STANDBY_TAIL_NS = 15.0
+
+
+def preset_cells(name):
+    """Bit held by each cell (row, column) at the start of a bench."""
+    cells = {(r, c): (r + c) % 2 for r in range(ROWS) for c in range(COLUMN_SELECTS * BITS)}
+    for word, data in PRESET_WORDS.get(name, {}).items():
+        row, select = divmod(word, COLUMN_SELECTS)
+        for bit in range(BITS):
+            cells[(row, COLUMN_SELECTS * bit + select)] = (data >> bit) & 1
+    return cells
+
+
+def starting_q(name):
+    """Q at the start of a bench: the inverse of its first read, so every bit moves in that read."""
+    reads = [access for access in SEQUENCES[name]() if access.op == "read"]
+    return ~reads[0].data & ((1 << BITS) - 1)
 
 
 SEQUENCES = {

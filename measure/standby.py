@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Standby leakage a bit, from the end of a transient that follows a read."""
+"""Standby leakage a bit at the array ground's standby level, and retention through that standby."""
 
 import argparse
 import sys
@@ -9,22 +9,87 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import patterns  # noqa: E402
-from measure.waves import WaveError, default_waves, read_waves, supply_vdd  # noqa: E402
+from measure.checker import AMBIGUOUS_FRACTION, SAMPLE_BEFORE_EDGE, clock_edges  # noqa: E402
+from measure.waves import WaveError, default_waves, read_waves, supply_vdd, value_at  # noqa: E402
 
-WINDOW = 2e-9
+# the window is void unless VSSA stays within this across it
+SETTLED_V = 5e-3
+# below this VSSA is taken as held by the footer, not as a standby level
+LEVEL_FLOOR_V = 0.05
 
 
-def leakage_na_bit(waves, vdd):
+def preset_cells():
+    """Probed cells of the preset words: (q node, qb node, bit)."""
+    cells = []
+    for word, data in patterns.PRESET_WORDS["standby"].items():
+        row, select = divmod(word, patterns.COLUMN_SELECTS)
+        for bit in range(patterns.BITS):
+            cell = f"xdut.xarr.xc{row}_{patterns.COLUMN_SELECTS * bit + select}"
+            cells.append((f"v({cell}.q)", f"v({cell}.qb)", (data >> bit) & 1))
+    return cells
+
+
+def check_cells(waves, at, vdd, vssa, when):
     time = waves["time"]
-    mask = time >= time[-1] - WINDOW
+    for q_node, qb_node, bit in preset_cells():
+        split = value_at(time, waves[q_node], at) - value_at(time, waves[qb_node], at)
+        if not bit:
+            split = -split
+        if split < 0.5 * (vdd - vssa):
+            raise WaveError(f"{q_node} does not hold its {bit} {when} ({split * 1e3:.0f} mV across the cell)")
+
+
+def window_figures(waves, vdd):
+    time = waves["time"]
+    start, end = (t * 1e-9 for t in patterns.STANDBY_WINDOW_NS)
+    mask = (time >= start) & (time <= end)
     if np.count_nonzero(mask) < 2:
-        raise WaveError("too few points in the last 2 ns")
-    for name in ("v(xdut.rden)", "v(xdut.wlen)"):
+        raise WaveError("too few points in the leakage window")
+    for name in ("v(clk)", "v(xdut.awake)", "v(xdut.rden)", "v(xdut.wlen)"):
         if np.max(waves[name][mask]) > 0.1 * vdd:
-            raise WaveError(f"{name} is not low at the end, so the macro is not standing by")
+            raise WaveError(f"{name} is not low across the leakage window, so the macro is not standing by")
+
+    vssa = waves["v(xdut.vssa)"]
+    level = float(vssa[0])
+    if level < LEVEL_FLOOR_V or level > vdd / 2:
+        raise WaveError(f"VSSA starts at {level * 1e3:.1f} mV, not at a standby level")
+    check_cells(waves, 0.0, vdd, level, "at the operating point")
+    check_cells(waves, end, vdd, level, "at the end of the leakage window")
+    moved = float(np.max(vssa[mask]) - np.min(vssa[mask]))
+    drift = abs(value_at(time, vssa, start) - level)
+    if moved > SETTLED_V or drift > SETTLED_V:
+        raise WaveError(f"VSSA moved {max(moved, drift) * 1e3:.1f} mV, so it is not settled and the figure is void")
+
     current = -waves["i(vdd)"][mask]
     average = float(np.trapezoid(current, time[mask]) / (time[mask][-1] - time[mask][0]))
-    return average * 1e9 / (patterns.WORDS * patterns.BITS)
+    return float(np.mean(vssa[mask])), average * 1e9 / (patterns.WORDS * patterns.BITS)
+
+
+def read_back(waves, sequence, vdd):
+    """Bits of the reads after the standby that came back right; any other wrong read is an error."""
+    edges = clock_edges(waves, vdd, len(sequence))
+    time = waves["time"]
+    retained = 0
+    reads = 0
+    for cycle, access in enumerate(sequence[:-1]):
+        if access.op != "read":
+            continue
+        at = edges[cycle + 1] - SAMPLE_BEFORE_EDGE
+        for bit in range(patterns.BITS):
+            level = value_at(time, waves[f"v(q{bit})"], at)
+            right = abs(level - vdd / 2) > AMBIGUOUS_FRACTION * vdd and (level > vdd / 2) == bool((access.data >> bit) & 1)
+            if reads < patterns.RETENTION_READS:
+                retained += right
+            elif not right:
+                raise WaveError(f"cycle {cycle}: bit {bit} of address {access.address} read wrong after a write")
+        reads += 1
+    if reads <= patterns.RETENTION_READS:
+        raise WaveError("the sequence has no read after its writes")
+
+    # the last edge, with CE low, must have put the macro back in standby before the clock stopped
+    if value_at(time, waves["v(xdut.awake)"], time[-1]) > 0.1 * vdd:
+        raise WaveError("AWAKE is still high after the last edge with CE low")
+    return retained
 
 
 def main(argv=None):
@@ -32,14 +97,20 @@ def main(argv=None):
     parser.add_argument("--waves", default=default_waves("standby.dat"))
     parser.add_argument("--vdd")
     args = parser.parse_args(argv)
+    names = ["v(clk)", "i(vdd)", "v(xdut.vssa)", "v(xdut.awake)", "v(xdut.rden)", "v(xdut.wlen)"]
+    names += [f"v(q{bit})" for bit in range(patterns.BITS)]
+    names += [node for cell in preset_cells() for node in cell[:2]]
     try:
         vdd = supply_vdd(args.vdd)
-        waves = read_waves(args.waves, ["i(vdd)", "v(xdut.rden)", "v(xdut.wlen)"])
-        value = leakage_na_bit(waves, vdd)
+        waves = read_waves(args.waves, names)
+        level, leakage = window_figures(waves, vdd)
+        retained = read_back(waves, patterns.standby_sequence(), vdd)
     except WaveError as error:
         print(f"standby: {error}", file=sys.stderr)
         return 1
-    print(f"leak_na_bit = {value:.4g}")
+    print(f"vssa_mv = {level * 1e3:.4g}")
+    print(f"leak_na_bit = {leakage:.4g}")
+    print(f"retention_bits = {retained}")
     return 0
 
 

@@ -26,7 +26,7 @@ XPU4 OUT STOPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 XPU5 CS RDEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * crossed, skewed high so it flips early in the fall of OUT
-XPC CROSS OUT VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XPC CROSS OUT VDD VDD sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XNC CROSS OUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * armed while RWL and WLENI are both high
@@ -34,7 +34,7 @@ XPM1 ARMN RWL VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 XPM2 ARMN WLENI VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM1 ARMN RWL NM1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNM2 NM1 WLENI VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-XPM3 ARM ARMN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XPM3 ARM ARMN VDD VDD sg13_lv_pmos w=0.7u l=0.2u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 XNM3 ARM ARMN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Stop latch in one AOI22 gate, STOPB = not(ARM and CROSS or WLENI and STOPI), so SAE is two
@@ -54,20 +54,20 @@ XNK1 NS1 ARMN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 XNK2 NS2 ARMN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * latch feedback
-XPF STOPI STOPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XPF STOPI STOPB VDD VDD sg13_lv_pmos w=0.4u l=0.2u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 XNF STOPI STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * STOP into about 40 fF of row gates, tapered so STOPB stays light, the last PMOS long
 * to cut its standby leakage
-XPD1 STOPA STOPB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPD1 STOPA STOPB VDD VDD sg13_lv_pmos w=0.8u l=0.2u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XND1 STOPA STOPB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPD2 STOPC STOPA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XND2 STOPC STOPA VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XPT STOP STOPC VDD VDD sg13_lv_pmos w=5u l=0.2u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XPT STOP STOPC VDD VDD sg13_lv_pmos w=6.5u l=0.3u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
 XNT STOP STOPC VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * SAE into four sense amplifiers and 20 fF of wire, 0.15 ns edges at ss, the PMOS a little
 * long to cut its standby leakage
-XPA SAE STOPB VDD VDD sg13_lv_pmos w=10u l=0.15u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+XPA SAE STOPB VDD VDD sg13_lv_pmos w=13u l=0.2u ng=1 ad=4.42p as=4.42p pd=26.68u ps=26.68u
 XNA SAE STOPB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 .ends

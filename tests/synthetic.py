@@ -105,3 +105,38 @@ def read_waves(sequence, vdd, tcq=2e-9, split=0.15, late_bit=None, swap_bit=None
         columns[f"v(xdut.dl{bit})"] = dl[bit]
         columns[f"v(xdut.dlb{bit})"] = dlb[bit]
     return columns
+
+
+def standby_waves(vdd, level=0.4, tail=128e-9, drift=0.0, window_edge=False, awake_end=False, flip=None):
+    """Waveforms of the standby testbench. The macro stands by at level until the first edge, with
+    tail drawn from VDD, and VSSA moves by drift across the run's first 20 ns; each access draws 1 mA
+    for a nanosecond and holds VSSA at 0. The preset words' cells hold their data throughout.
+    window_edge adds a clock pulse inside the leakage window; awake_end leaves AWAKE high."""
+    sequence = patterns.standby_sequence()
+    first = patterns.rising_edge_ns(0) * 1e-9
+    last = patterns.rising_edge_ns(len(sequence) - 1) * 1e-9
+    time = np.arange(0.0, last + patterns.STANDBY_TAIL_NS * 1e-9, STEP)
+    clk = clock(time, len(sequence), vdd)
+    if window_edge:
+        clk = np.where((time > 12e-9) & (time < 13e-9), vdd, clk)
+    awake = np.where((time > first + 0.4e-9) & (time < last + 0.4e-9), vdd, 0.0)
+    if awake_end:
+        awake = np.where(time > first + 0.4e-9, vdd, 0.0)
+    vssa = np.where(time < first, level + drift * time / first, 0.0)
+    current = np.full_like(time, tail)
+    for cycle, access in enumerate(sequence):
+        t0 = patterns.rising_edge_ns(cycle) * 1e-9
+        if access.op != "idle":
+            current = np.where((time >= t0) & (time < t0 + 1e-9), 1e-3, current)
+    columns = {"time": time, "v(clk)": clk, "i(vdd)": -current, "v(xdut.vssa)": vssa, "v(xdut.awake)": awake,
+               "v(xdut.rden)": np.zeros_like(time), "v(xdut.wlen)": np.zeros_like(time)}
+    q = q_waves(time, sequence, vdd, flip=flip)
+    for bit in range(patterns.BITS):
+        columns[f"v(q{bit})"] = q[bit]
+    for word, data in patterns.PRESET_WORDS["standby"].items():
+        row, select = divmod(word, patterns.COLUMN_SELECTS)
+        for bit in range(patterns.BITS):
+            cell = f"xdut.xarr.xc{row}_{patterns.COLUMN_SELECTS * bit + select}"
+            columns[f"v({cell}.q)"] = np.full_like(time, vdd) if (data >> bit) & 1 else vssa
+            columns[f"v({cell}.qb)"] = vssa if (data >> bit) & 1 else np.full_like(time, vdd)
+    return columns

@@ -1,47 +1,81 @@
-import numpy as np
 import pytest
 
 import synthetic
-from measure import standby
+from measure import patterns, standby
 
 VDD = 1.32
 
 
-def make(tmp_path, tail_na=128.0, rden_end=0.0, spike=True):
-    time = np.arange(0.0, 60e-9, 20e-12)
-    current = np.full_like(time, tail_na * 1e-9)
-    if spike:
-        # a read's current well before the window must not count
-        current = np.where((time > 20e-9) & (time < 25e-9), 1e-3, current)
-    rden = np.where(time > 58e-9, rden_end, 0.0)
-    columns = {"time": time, "i(vdd)": -current, "v(xdut.rden)": rden, "v(xdut.wlen)": np.zeros_like(time)}
+def run(tmp_path, capsys, drop=None, **options):
+    columns = synthetic.standby_waves(VDD, **options)
+    if drop:
+        del columns[drop]
     path = tmp_path / "standby.dat"
     synthetic.write(path, columns)
-    return path
-
-
-def run(path, capsys):
     code = standby.main(["--waves", str(path), "--vdd", str(VDD)])
-    return code, capsys.readouterr().out
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures
 
 
-def test_known_leakage(tmp_path, capsys):
-    # 128 nA over 256 bits
-    code, out = run(make(tmp_path, tail_na=128.0), capsys)
+def test_known_leakage_and_level(tmp_path, capsys):
+    # 128 nA over 256 bits, with the accesses' current outside the window
+    code, figures = run(tmp_path, capsys, tail=128e-9, level=0.4)
     assert code == 0
-    assert float(out.split("=")[1]) == pytest.approx(0.5, rel=0.01)
+    assert figures["leak_na_bit"] == pytest.approx(0.5, rel=0.01)
+    assert figures["vssa_mv"] == pytest.approx(400.0, abs=0.5)
+    assert figures["retention_bits"] == 2 * patterns.BITS
 
 
-def test_only_the_end_counts(tmp_path, capsys):
-    code, out = run(make(tmp_path, tail_na=512.0, spike=True), capsys)
-    assert float(out.split("=")[1]) == pytest.approx(2.0, rel=0.01)
+def test_leakage_scales(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys, tail=512e-9)
+    assert figures["leak_na_bit"] == pytest.approx(2.0, rel=0.01)
 
 
-def test_comparator_on_fails(tmp_path, capsys):
-    code, out = run(make(tmp_path, rden_end=VDD), capsys)
-    assert code != 0 and "leak_na_bit" not in out
+@pytest.mark.parametrize("drift", [15e-3, -15e-3])
+def test_moving_ground_is_void(tmp_path, capsys, drift):
+    code, figures = run(tmp_path, capsys, drift=drift)
+    assert code != 0 and not figures
+
+
+def test_small_drift_passes(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, drift=2e-3)
+    assert code == 0 and "leak_na_bit" in figures
+
+
+def test_ground_held_at_zero_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, level=0.0)
+    assert code != 0 and not figures
+
+
+def test_clock_edge_in_window_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, window_edge=True)
+    assert code != 0 and not figures
+
+
+def test_lost_retained_bit_counts(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, flip=(1, 2))
+    assert code == 0
+    assert figures["retention_bits"] == 2 * patterns.BITS - 1
+
+
+def test_wrong_read_after_write_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, flip=(5, 0))
+    assert code != 0 and not figures
+
+
+def test_awake_left_high_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, awake_end=True)
+    assert code != 0 and not figures
+
+
+def test_missing_ground_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, drop="v(xdut.vssa)")
+    assert code != 0 and not figures
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    code, out = run(tmp_path / "none.dat", capsys)
-    assert code != 0 and "leak_na_bit" not in out
+    code = standby.main(["--waves", str(tmp_path / "none.dat"), "--vdd", str(VDD)])
+    assert code != 0 and "leak_na_bit" not in capsys.readouterr().out
