@@ -14,6 +14,12 @@ from measure.waves import WaveError, crossings, default_waves, read_waves, suppl
 
 CELLS = patterns.WORDS * patterns.BITS
 
+# The first read starts from standby. Below this VSSA is taken as held by the footer, not as a standby
+# level. The wake-up is judged where the selected wordline crosses this fraction of VDD, near the cell's
+# threshold.
+LEVEL_FLOOR_V = 0.05
+WAKE_WORDLINE_FRACTION = 0.35
+
 
 def first_after(times, start, end):
     inside = [t for t in times if start <= t < end]
@@ -45,6 +51,20 @@ def measure(waves, sequence, vdd):
     half = vdd / 2
     figures = []
     errors = []
+
+    level = float(waves["v(xdut.vssa)"][0])
+    if level < LEVEL_FLOOR_V or level > vdd / 2:
+        errors.append(f"VSSA starts at {level * 1e3:.1f} mV, not at a standby level")
+    elif sequence[0].op != "read" or sequence[0].address != patterns.READ_ROW15:
+        errors.append("the first access is not a read of row 15")
+    else:
+        figures.append(("vssa_standby_mv", level * 1e3))
+        wordline = first_after(crossings(time, waves["v(xdut.wl15)"], WAKE_WORDLINE_FRACTION * vdd, +1),
+                               edges[0], edges[1])
+        if wordline is None:
+            errors.append("cycle 0: WL15 never rose in the read from standby")
+        else:
+            figures.append(("wake_vssa_mv", value_at(time, waves["v(xdut.vssa)"], wordline) * 1e3))
 
     previous_q = None
     for cycle, access in enumerate(sequence[:-1]):
@@ -126,7 +146,7 @@ def main(argv=None):
     parser.add_argument("--waves", default=default_waves("read.dat"))
     parser.add_argument("--vdd")
     args = parser.parse_args(argv)
-    names = ["v(clk)", "i(vdd)", "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.rwl)", "v(xdut.rbl)",
+    names = ["v(clk)", "i(vdd)", "v(xdut.vssa)", "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.rwl)", "v(xdut.rbl)",
              "v(vref)", "v(xdut.sae)"]
     names += [f"v(q{bit})" for bit in range(patterns.BITS)]
     names += [f"v(xdut.dl{bit})" for bit in range(patterns.BITS)] + [f"v(xdut.dlb{bit})" for bit in range(patterns.BITS)]

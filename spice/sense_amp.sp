@@ -18,7 +18,7 @@ XNT TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * SAE inverted and delayed
 XPE1 SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XNE1 SAEB SAE VSS VSS sg13_lv_nmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
-XPE2 SAED SAEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPE2 SAED SAEB VDD VDD sg13_lv_pmos w=0.9u l=0.2u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XNE2 SAED SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * The latch is precharged only while PCH_N and SAE are both low. Equalising the nodes while
@@ -69,11 +69,13 @@ XPW2 PW SAEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u
 XNW3 NW SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPW3 PW SAED VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* keeper, feedback weak enough for either write path
+* Keeper, feedback weak enough for either write path. Its NMOS side is two minimum devices in series
+* rather than one long device, because a long lv NMOS leaks several times more when off.
 XPK1 QK QB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XNK1 QK QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XPK2 QB QK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XNK2 QB QK VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNK2 QB QK NK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XNK3 NK QK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * Q driver, 0.1 ns edges at ss into a kit gate and 10 fF of wire
 XPQ Q QB VDD VDD sg13_lv_pmos w=2.6u l=0.2u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u

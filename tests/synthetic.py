@@ -56,10 +56,11 @@ def timebase(sequence):
 
 
 def read_waves(sequence, vdd, tcq=2e-9, split=0.15, late_bit=None, swap_bit=None, no_sae=False,
-               flip=None, current=1e-3):
+               flip=None, current=1e-3, level=0.5, wake=2e-9):
     """Waveforms of the read testbench. Each read: WLEN at +0.5 ns, RWL at +1.0 ns, RBL crosses VREF at
     +1.4 ns, SAE at +1.8 ns, Q at +tcq (late_bit one 0.3 ns later); DL or DLB falls to split at SAE.
-    The macro draws current for the first nanosecond of every read."""
+    The macro draws current for the first nanosecond of every read. VSSA starts at level and falls
+    linearly to 0 over wake from the first edge."""
     time = timebase(sequence)
     columns = {"time": time, "v(clk)": clock(time, len(sequence), vdd)}
     zero = np.zeros_like(time)
@@ -68,7 +69,9 @@ def read_waves(sequence, vdd, tcq=2e-9, split=0.15, late_bit=None, swap_bit=None
     supply = zero.copy()
     dl = {bit: np.full_like(time, vdd) for bit in range(patterns.BITS)}
     dlb = {bit: np.full_like(time, vdd) for bit in range(patterns.BITS)}
-    q = {bit: zero.copy() for bit in range(patterns.BITS)}
+    # Q starts at the inverse of the first read, as the bench presets it
+    start = ~[a for a in sequence if a.op == "read"][0].data
+    q = {bit: zero + (vdd if (start >> bit) & 1 else 0.0) for bit in range(patterns.BITS)}
     word = 0
     for cycle, access in enumerate(sequence):
         t0 = patterns.rising_edge_ns(cycle) * 1e-9
@@ -98,6 +101,8 @@ def read_waves(sequence, vdd, tcq=2e-9, split=0.15, late_bit=None, swap_bit=None
                 q[bit] = np.where(time >= at, vdd if (word >> bit) & 1 else 0.0, q[bit])
             supply = np.where((time >= t0) & (time < t0 + 1e-9), current, supply)
     columns["i(vdd)"] = -supply
+    first = patterns.rising_edge_ns(0) * 1e-9
+    columns["v(xdut.vssa)"] = level * np.clip(1.0 - (time - first) / wake, 0.0, 1.0)
     columns.update({"v(xdut.wlen)": wlen, "v(xdut.wl0)": wl0, "v(xdut.wl15)": wl15, "v(xdut.rwl)": rwl,
                     "v(xdut.rbl)": rbl, "v(vref)": np.full_like(time, 0.75 * vdd), "v(xdut.sae)": sae})
     for bit in range(patterns.BITS):

@@ -24,40 +24,58 @@ def run(tmp_path, capsys, drop=None, **options):
 def test_known_clock_to_q(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, tcq=2.0e-9)
     assert code == 0
-    assert figures["tcq_ns"] == pytest.approx([2.0] * 5, abs=0.03)
+    assert figures["tcq_ns"] == pytest.approx([2.0] * 6, abs=0.03)
 
 
 def test_clock_to_q_takes_the_last_bit_in_either_order(tmp_path, capsys):
     _, early_high = run(tmp_path, capsys, late_bit=2)
     _, early_low = run(tmp_path, capsys, late_bit=0)
-    assert early_high["tcq_ns"] == pytest.approx([2.3] * 5, abs=0.03)
-    assert early_low["tcq_ns"] == pytest.approx([2.3] * 5, abs=0.03)
+    assert early_high["tcq_ns"] == pytest.approx([2.3] * 6, abs=0.03)
+    assert early_low["tcq_ns"] == pytest.approx([2.3] * 6, abs=0.03)
 
 
 def test_known_split(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, split=0.15)
     assert code == 0
-    assert len(figures["split_mv"]) == 5 * patterns.BITS
-    assert figures["split_mv"] == pytest.approx([150.0] * 20, abs=2.0)
+    assert len(figures["split_mv"]) == 6 * patterns.BITS
+    assert figures["split_mv"] == pytest.approx([150.0] * 24, abs=2.0)
 
 
 def test_known_energy(tmp_path, capsys):
     # 1 mA for 1 ns at 1.2 V
     code, figures = run(tmp_path, capsys, current=1e-3)
     assert code == 0
-    assert figures["read_pj"] == pytest.approx([1.2] * 5, rel=0.03)
+    assert figures["read_pj"] == pytest.approx([1.2] * 6, rel=0.03)
 
 
 def test_stage_delays(tmp_path, capsys):
     _, figures = run(tmp_path, capsys)
-    assert figures["stage_clk_wlen_ns"] == pytest.approx([0.5] * 5, abs=0.03)
-    assert figures["stage_wlen_rwl_ns"] == pytest.approx([0.5] * 5, abs=0.03)
-    assert figures["stage_rwl_rbl_ns"] == pytest.approx([0.4] * 5, abs=0.03)
-    assert figures["stage_rbl_sae_ns"] == pytest.approx([0.4] * 5, abs=0.03)
+    assert figures["stage_clk_wlen_ns"] == pytest.approx([0.5] * 6, abs=0.03)
+    assert figures["stage_wlen_rwl_ns"] == pytest.approx([0.5] * 6, abs=0.03)
+    assert figures["stage_rwl_rbl_ns"] == pytest.approx([0.4] * 6, abs=0.03)
+    assert figures["stage_rbl_sae_ns"] == pytest.approx([0.4] * 6, abs=0.03)
     assert figures["t_wl15_ns"] == pytest.approx([1.1], abs=0.03)
     assert figures["t_rwl_ns"] == pytest.approx([1.0], abs=0.03)
     assert figures["wl0_peak_mv"] == pytest.approx([0.0], abs=1.0)
     assert figures["q_write_ok"] == [1.0] * 5
+
+
+def test_wake_from_standby(tmp_path, capsys):
+    # WL15 of the first read crosses 0.35 VDD 1.1 ns after the edge, when VSSA has fallen 55% of 0.5 V
+    code, figures = run(tmp_path, capsys, level=0.5, wake=2e-9)
+    assert code == 0
+    assert figures["vssa_standby_mv"] == pytest.approx([500.0], abs=1.0)
+    assert figures["wake_vssa_mv"] == pytest.approx([225.0], abs=6.0)
+
+
+def test_fast_wake_reads_zero(tmp_path, capsys):
+    _, figures = run(tmp_path, capsys, level=0.6, wake=0.5e-9)
+    assert figures["wake_vssa_mv"] == pytest.approx([0.0], abs=1.0)
+
+
+def test_bench_not_from_standby_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, level=0.0)
+    assert code != 0 and not figures
 
 
 def test_swapped_split_fails(tmp_path, capsys):
