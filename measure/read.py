@@ -18,6 +18,8 @@ CELLS = patterns.WORDS * patterns.BITS
 # level. The wake-up is judged where the selected wordline crosses this fraction of VDD, near the cell's
 # threshold.
 LEVEL_FLOOR_V = 0.05
+# above this fraction of VDD the cells could not hold, so the level is not believed
+LEVEL_CEILING = 0.8
 WAKE_WORDLINE_FRACTION = 0.35
 
 
@@ -53,7 +55,7 @@ def measure(waves, sequence, vdd):
     errors = []
 
     level = float(waves["v(xdut.vssa)"][0])
-    if level < LEVEL_FLOOR_V or level > vdd / 2:
+    if level < LEVEL_FLOOR_V or level > LEVEL_CEILING * vdd:
         errors.append(f"VSSA starts at {level * 1e3:.1f} mV, not at a standby level")
     elif sequence[0].op != "read" or sequence[0].address != patterns.READ_ROW15:
         errors.append("the first access is not a read of row 15")
@@ -110,7 +112,10 @@ def measure(waves, sequence, vdd):
             if last is not None:
                 figures.append(("tcq_ns", (last - start) * 1e9))
 
-            figures.append(("read_pj", energy_pj(waves, vdd, start, end)))
+            # The read from standby also pulls VSSA down through the cells' gate capacitance, which
+            # costs about 1 pJ from VDD. It is printed apart from the read energy of an awake macro.
+            energy = ("wake_read_pj" if cycle == 0 else "read_pj", energy_pj(waves, vdd, start, end))
+            figures.append(energy)
 
             # stage delays of the clock to Q path
             wlen = first_after(crossings(time, waves["v(xdut.wlen)"], half, +1), start, end)

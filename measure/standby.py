@@ -16,6 +16,8 @@ from measure.waves import WaveError, default_waves, read_waves, supply_vdd, valu
 SETTLED_V = 5e-3
 # below this VSSA is taken as held by the footer, not as a standby level
 LEVEL_FLOOR_V = 0.05
+# above this fraction of VDD the cells could not hold, so the level is not believed
+LEVEL_CEILING = 0.8
 
 
 def preset_cells():
@@ -51,7 +53,7 @@ def window_figures(waves, vdd):
 
     vssa = waves["v(xdut.vssa)"]
     level = float(vssa[0])
-    if level < LEVEL_FLOOR_V or level > vdd / 2:
+    if level < LEVEL_FLOOR_V or level > LEVEL_CEILING * vdd:
         raise WaveError(f"VSSA starts at {level * 1e3:.1f} mV, not at a standby level")
     check_cells(waves, 0.0, vdd, level, "at the operating point")
     check_cells(waves, end, vdd, level, "at the end of the leakage window")

@@ -45,7 +45,8 @@ def test_known_energy(tmp_path, capsys):
     # 1 mA for 1 ns at 1.2 V
     code, figures = run(tmp_path, capsys, current=1e-3)
     assert code == 0
-    assert figures["read_pj"] == pytest.approx([1.2] * 6, rel=0.03)
+    assert figures["read_pj"] == pytest.approx([1.2] * 5, rel=0.03)
+    assert figures["wake_read_pj"] == pytest.approx([1.2], rel=0.03)
 
 
 def test_stage_delays(tmp_path, capsys):
@@ -66,6 +67,12 @@ def test_wake_from_standby(tmp_path, capsys):
     assert code == 0
     assert figures["vssa_standby_mv"] == pytest.approx([500.0], abs=1.0)
     assert figures["wake_vssa_mv"] == pytest.approx([225.0], abs=6.0)
+
+
+def test_high_level_at_low_supply_passes(tmp_path, capsys):
+    # the level at ss and -40 C lies above half of 1.08 V
+    code, figures = run(tmp_path, capsys, level=0.63)
+    assert code == 0 and figures["vssa_standby_mv"] == pytest.approx([630.0], abs=1.0)
 
 
 def test_fast_wake_reads_zero(tmp_path, capsys):

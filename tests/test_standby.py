@@ -45,6 +45,16 @@ def test_small_drift_passes(tmp_path, capsys):
     assert code == 0 and "leak_na_bit" in figures
 
 
+def test_high_level_passes(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, level=0.7)
+    assert code == 0 and figures["vssa_mv"] == pytest.approx(700.0, abs=0.5)
+
+
+def test_ground_near_supply_fails(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys, level=1.2)
+    assert code != 0 and not figures
+
+
 def test_ground_held_at_zero_fails(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, level=0.0)
     assert code != 0 and not figures
