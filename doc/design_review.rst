@@ -126,3 +126,58 @@ hand estimates, not simulations. Figures measured since are from the schematic a
      - The read testbench writes opposite data to rows 0 and 15 of one column back to back, reads both in
        succession, and fails the run on any wrong bit.
      - The read testbench at every corner (its post script fails the run on a wrong bit).
+
+The change to a retention-biased array ground was reviewed the same way, by one reviewer with the
+specification, the plan and the first cut's netlists, working by hand and with single-device and
+single-cell runs at the kit's corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Standby at ff, 1.32 V and 85 C with VSSA at 0.3 V. The off pull-down still leaks 0.20 nA, so the
+       256 cells draw 56 nA against their 45 nA line, and one minimum diode beside a 10 um footer
+       settles at only 0.24 V.
+     - likely miss
+     - The standby level at ff, 1.32 V and 85 C is 0.36 V or more. The clamp is two diode-connected
+       NMOS in series, sized together with the footer's off current.
+     - standby.leak_na_bit at ff (row leakage), which prints VSSA's level (vssa_mv), and the block
+       leakage testbench leak_blocks.
+   * - S2
+     - The kit buffers at ff and 85 C leak 5 to 6 nA each (buf_2 7 to 11 nA). With AWAKE, 17 buffers
+       leak 87 to 110 nA against a 70 nA line.
+     - risk
+     - PRE_N and WLEN, one signal in the sequencer, share one buffer. The buffers' line is 90 nA, and
+       array_bias has a line of its own.
+     - standby.leak_na_bit at ff, and leak_blocks (leak_buffers_na, leak_bias_na).
+   * - S3
+     - VSSA carries about 1.8 pF and settles over microseconds at ff and far longer when cold, so a
+       transient that waits for it exceeds its CPU line, and a retention check at tt or ss would test
+       data held with VSSA near 0.
+     - risk
+     - The standby testbench starts from the operating point of the standby state, with every cell's
+       state held, and its post script voids the figure if VSSA moves 5 mV or more across the window.
+       The preset words are read back after that standby, so at ss they are held at the highest level.
+     - The standby testbench at every corner (the project's row retention).
+   * - S4
+     - A clock gate stops CLK low after the last access, and CE falls with no later rising edge. AWAKE
+       stays high and the cells draw 1.25 uA at ff and 85 C.
+     - risk
+     - Standby begins at the first rising edge with CE low, and a clock gate must pass one such edge.
+     - The standby testbench ends with an edge with CE low and a stopped clock, and fails if AWAKE is
+       still high at its end.
+   * - S5
+     - First read after standby at ss and -40 C, from VSSA at 0.63 V. The RBL crossing tracks VSSA
+       through the dummy cells, but the part of the split that grows after the crossing does not, so a
+       late VSSA shrinks the split.
+     - risk
+     - The footer is near 15 um, and the first access of the read testbench is a read from the standby
+       level of its corner.
+     - The read testbench at every corner (rows bl_split and clk_to_q), which prints VSSA's level and
+       its value when the selected wordline crosses 0.35 VDD (wake_vssa_mv).

@@ -78,9 +78,9 @@ off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pend
 
 | Path | Content |
 |---|---|
-| spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
+| spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp, array_bias; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
 | rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
-| tb/ | testbench decks; checker64, checker16, read and standby are typed out by scripts/gen_benches.py from measure/patterns.py |
+| tb/ | testbench decks; checker64, checker16, read, standby and leak_blocks (standby current of each block on its own supply) are typed out by scripts/gen_benches.py from measure/patterns.py |
 | measure/ | the measurements that the post scripts of the testbenches make |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
