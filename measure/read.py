@@ -14,6 +14,14 @@ from measure.waves import WaveError, crossings, default_waves, read_waves, suppl
 
 CELLS = patterns.WORDS * patterns.BITS
 
+# The first read starts from standby. Below this VSSA is taken as held by the footer, not as a standby
+# level. The wake-up is judged where the selected wordline crosses this fraction of VDD, near the cell's
+# threshold.
+LEVEL_FLOOR_V = 0.05
+# above this fraction of VDD the cells could not hold, so the level is not believed
+LEVEL_CEILING = 0.8
+WAKE_WORDLINE_FRACTION = 0.35
+
 
 def first_after(times, start, end):
     inside = [t for t in times if start <= t < end]
@@ -45,6 +53,20 @@ def measure(waves, sequence, vdd):
     half = vdd / 2
     figures = []
     errors = []
+
+    level = float(waves["v(xdut.vssa)"][0])
+    if level < LEVEL_FLOOR_V or level > LEVEL_CEILING * vdd:
+        errors.append(f"VSSA starts at {level * 1e3:.1f} mV, not at a standby level")
+    elif sequence[0].op != "read" or sequence[0].address != patterns.READ_ROW15:
+        errors.append("the first access is not a read of row 15")
+    else:
+        figures.append(("vssa_standby_mv", level * 1e3))
+        wordline = first_after(crossings(time, waves["v(xdut.wl15)"], WAKE_WORDLINE_FRACTION * vdd, +1),
+                               edges[0], edges[1])
+        if wordline is None:
+            errors.append("cycle 0: WL15 never rose in the read from standby")
+        else:
+            figures.append(("wake_vssa_mv", value_at(time, waves["v(xdut.vssa)"], wordline) * 1e3))
 
     previous_q = None
     for cycle, access in enumerate(sequence[:-1]):
@@ -90,7 +112,10 @@ def measure(waves, sequence, vdd):
             if last is not None:
                 figures.append(("tcq_ns", (last - start) * 1e9))
 
-            figures.append(("read_pj", energy_pj(waves, vdd, start, end)))
+            # The read from standby also pulls VSSA down through the cells' gate capacitance, which
+            # costs about 1 pJ from VDD. It is printed apart from the read energy of an awake macro.
+            energy = ("wake_read_pj" if cycle == 0 else "read_pj", energy_pj(waves, vdd, start, end))
+            figures.append(energy)
 
             # stage delays of the clock to Q path
             wlen = first_after(crossings(time, waves["v(xdut.wlen)"], half, +1), start, end)
@@ -126,7 +151,7 @@ def main(argv=None):
     parser.add_argument("--waves", default=default_waves("read.dat"))
     parser.add_argument("--vdd")
     args = parser.parse_args(argv)
-    names = ["v(clk)", "i(vdd)", "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.rwl)", "v(xdut.rbl)",
+    names = ["v(clk)", "i(vdd)", "v(xdut.vssa)", "v(xdut.wlen)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.rwl)", "v(xdut.rbl)",
              "v(vref)", "v(xdut.sae)"]
     names += [f"v(q{bit})" for bit in range(patterns.BITS)]
     names += [f"v(xdut.dl{bit})" for bit in range(patterns.BITS)] + [f"v(xdut.dlb{bit})" for bit in range(patterns.BITS)]

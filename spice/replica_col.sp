@@ -3,8 +3,8 @@
 
 * dummy cells, all holding 0 on the RBL side
 * QB is tied to VDD, so each cell still reads through its own pull-down. XN2 has both ends on VSSA
-* to avoid a leak from the tie. The pull-downs return to VSSA, as the array's do, and every NMOS
-* body is on VSS. Cells 0 to 3 have their wordline on RWL and the others on VSS,
+* to avoid a leak from the tie. The pull-downs return to VSSA, as the array's do, so RBL tracks a late
+* wake-up, and every NMOS body is on VSS. Cells 0 to 3 have their wordline on RWL and the others on VSS,
 * so k = 4. To change k, move the gate pins of XA1_n and XA2_n between RWL and VSS.
 XN1_0 Q0 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN2_0 VSSA Q0 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
