@@ -47,7 +47,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the whole macro at typical, all 64 words
-macro: setup cosim
+macro: setup cosim layout
 	signoff sim $(CONFIG) checker64 --corner tt
 
 signoff: setup all
