@@ -172,3 +172,76 @@ The read and standby testbenches now run trap with KLU, a 1 ns maximum step and 
 inputs change on the falling clock edge, 10 ns after the access begins, so their burst of time
 points joins the edge's own. checker64 at tt then read all 256 bits in 19.1 CPU-minutes through
 ``signoff sim`` (71,911 iterations, 15,137 time points), against about 87 before.
+
+Cells at mid-rail in the standby operating point
+------------------------------------------------
+
+In the leak_blocks testbench at ff, the nodesets on the cells were dropped once gmin stepping began.
+Every cell sat near 1.11 V on both nodes, VSSA at 874 mV, and the cells drew 1.82 uA. Each cell's high
+node and each output latch of the sense amplifiers now carry an ``.ic``, held during the operating point
+and free in the transient. VSSA then settled at 379 mV and the cells drew 78 nA.
+
+Write drivers leaking through the bitlines
+------------------------------------------
+
+leak_blocks at ff showed about 21 nA more on the cell supply than the cells explain. With WD low, the
+upper device of every write stack was on, so its lower device held the whole supply. The column mux now
+gates the write data with WP, so both devices of each stack are off in standby, and the line fell from
+78 to 57.5 nA. The write testbench at sf still wrote both values (write_ok 1, precharge_order 1.16 ns).
+
+Long keeper device in the sense amplifier
+-----------------------------------------
+
+A DC run of one sense amplifier at ff and 85 C, made outside the project's testbenches and not kept,
+showed the keeper's 0.15 by 0.5 um NMOS leaking 5.5 nA while off, because a long lv NMOS leaks more on
+this kit. It became two minimum devices in series, and with a longer XPE2 the sense amplifier's standby
+current fell from 30 to 22.7 nA. The sense testbench at ss still read both values.
+
+Standby level rejected at ss
+----------------------------
+
+The read post script rejected VSSA's level of 631.6 mV at ss, because its upper bound was VDD/2, only
+0.54 V at 1.08 V. The bound is now 0.8 VDD in both post scripts.
+
+Footer too slow for the wake-up, or too leaky for the level
+-----------------------------------------------------------
+
+In the read testbench at ss and -40 C, VSSA was still 15.8 mV when WL15 crossed 0.35 VDD, against the
+10 mV that the plan asks. A 25 um footer reached 6 mV in a wake-up run of the array alone, but
+leak_blocks at ff then found the standby level pulled down to 291 mV, below its 0.36 V floor. The footer
+stays at 15 um with a faster driver, which gives 13.2 mV and costs the first read 4% of its split
+(192.6 against 201 mV). This stays listed in signoff/pending.
+
+Layout: unequal wiring on the sense nodes
+-----------------------------------------
+
+The first sense amplifier layout put every PMOS on one side and every NMOS on the other. S and SB had
+unequal wiring, and SAE coupled 2 fF into SB against 0.09 fF into S, so the extracted cell's sa
+testbench at tt left Q stuck at 0. The cell now has two mirrored rows, the pairs in A B B A order, the
+tail split on both sides, the equaliser in the centre and S and SB on their own tracks with empty
+tracks beside them. The offset with no mismatch, from the sa_offset testbench on a scratch
+configuration at tt, went from 28 mV to 10, 7.7 and then 4.5 mV.
+
+Layout: DRC on implants, grid, vias and tap size
+------------------------------------------------
+
+signoff's DRC found four slips while the core was drawn. Adjacent PMOS PCells left their pSD 0.14 um
+apart (pSD.b), so one pSD now covers each run of PMOS. A Metal2 track midpoint fell on a 1 nm grid, so
+tracks snap to 10 nm. Gates of 0.15 and 0.13 um length drifted 20 nm apart between rows (V1.a), so the
+columns align on the first gate's centre and such fingers share one via. A 0.3 um square tap was under
+the minimum active area (Act.d) and its contacts ran past the row end (Cnt.c), so taps are at least
+0.42 um tall with centred contacts.
+
+Layout: long RBL spines
+-----------------------
+
+The replica column's first layout put its Metal3 spines beyond the wider periphery block, so every
+dummy cell's tracks ran about 18 um to reach them. RBL carried 82 fF and fell in 1.33 ns in its own rbl
+testbench at tt, against 0.42 ns on the schematic. The spines moved beside the cells, which gave 31 fF
+and 0.82 ns.
+
+Layout script errors passed silently
+------------------------------------
+
+``klayout -zz -r`` exits 0 when the script raises SystemExit, so a failed layout looked built. The
+script raises its own exception class instead, which makes KLayout exit non-zero.

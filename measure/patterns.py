@@ -52,9 +52,9 @@ READ_ROW15 = address(15, 3)
 
 def read_sequence():
     return [
-        # the first access is a read from standby, of a word preset before the bench starts
+        # the first access is a read from standby, of a word preset before the bench starts; word b
+        # is preset too, which saves the cycle of writing it
         Access("read", READ_ROW15, 0xA),
-        Access("write", READ_WORD_B, 0x5),
         Access("write", READ_WORD_A, 0x5),
         Access("read", READ_WORD_A, 0x5),
         Access("write", READ_WORD_A, 0xA),
@@ -89,7 +89,7 @@ RETENTION_READS = 2
 
 # words held in the array when a bench starts, over a physical checkerboard
 PRESET_WORDS = {
-    "read": {READ_ROW15: 0xA},
+    "read": {READ_ROW15: 0xA, READ_WORD_B: 0x5},
     "standby": {READ_WORD_A: 0x5, READ_WORD_B: 0xA},
 }
 

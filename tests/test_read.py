@@ -58,7 +58,7 @@ def test_stage_delays(tmp_path, capsys):
     assert figures["t_wl15_ns"] == pytest.approx([1.1], abs=0.03)
     assert figures["t_rwl_ns"] == pytest.approx([1.0], abs=0.03)
     assert figures["wl0_peak_mv"] == pytest.approx([0.0], abs=1.0)
-    assert figures["q_write_ok"] == [1.0] * 5
+    assert figures["q_write_ok"] == [1.0] * 4
 
 
 def test_wake_from_standby(tmp_path, capsys):
