@@ -33,6 +33,16 @@ def main(argv=None):
         return 1
     longest, where = max(times)
     total = sum(seconds for seconds, _ in times)
+
+    # each run sits in a folder of its testbench or check, one a corner or sample
+    groups = {}
+    for seconds, folder in times:
+        group = str(Path(folder).parent.relative_to(args.folder))
+        count, summed = groups.get(group, (0, 0.0))
+        groups[group] = (count + 1, summed + seconds)
+    for group, (count, summed) in sorted(groups.items()):
+        print(f"{group}: {count} runs, {summed / 60:.1f} min")
+
     print(f"runs = {len(times)}")
     print(f"run_minutes_total = {total / 60:.1f}")
     print(f"run_minutes_longest = {longest / 60:.1f} ({where})")

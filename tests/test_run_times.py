@@ -23,6 +23,7 @@ def test_durations_and_longest_in_both_orders(tmp_path, capsys):
     assert "runs = 2" in out
     assert "run_minutes_total = 6.0" in out
     assert "run_minutes_longest = 5.0" in out and "b/ss" in out
+    assert "a: 1 runs, 1.0 min" in out and "b: 1 runs, 5.0 min" in out
 
     other = tmp_path / "other"
     make_run(other, "a/tt", 1000, 1300)

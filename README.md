@@ -11,9 +11,13 @@ through d_cosim and Verilator. Everything else is transistors.
  CLK RSTN CE WE A[5:0] D[3:0]
           |
    +------v-------+  adc/dac bridges, then kit buffers (sg13g2_buf_*)
-   | seq (SV)     |--PRE_N WLEN RDEN WP  RA[3:0]  CS[3:0]  WD[3:0]
-   +--+-----------+
-      | RA WLEN RDEN PRE_N                   RWL
+   | seq (SV)     |--PRE_N WLEN RDEN WP AWAKE  RA[3:0]  CS[3:0]  WD[3:0]
+   +--+-------+---+
+      |       | AWAKE
+      |  +----v-------+ VSSA (ground of every cell, replica cells too)
+      |  | array_bias |-------------------+
+      |  +------------+                   |
+      | RA WLEN RDEN PRE_N                v        RWL
    +--v------+ WL[15:0] +------------------+-----+ RBL +----------+
    | rowdec  |--------->| array 16x16      | rep |---->| rep_cmp  |<- VREF
    | +RWL    |--PCH_N-->| precharge x16    | col |     | +latch   |
