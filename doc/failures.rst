@@ -245,3 +245,14 @@ Layout script errors passed silently
 
 ``klayout -zz -r`` exits 0 when the script raises SystemExit, so a failed layout looked built. The
 script raises its own exception class instead, which makes KLayout exit non-zero.
+
+Column slice reads a larger split than the macro
+------------------------------------------------
+
+At ff, 1.32 V and -40 C, a crossing outside the locked corners, the col_read design testbench split
+273.2 mV, over the 250 mV window, while the macro's read testbench split 201.7 to 204.7 mV at the same
+point. In the slice the selected wordline carries one cell and its wire, while a macro wordline carries
+16 cells with 2.5 um access devices, so the slice's cell turns on early against the replica, whose RWL is
+loaded like a real wordline. A copy of the run with 15 more cells on the slice's wordline gave 191.6 mV.
+The same testbench's slope window is void at 1.32 V, because BL0 dips 20 mV as RDEN opens, before the
+wordline rises. Neither mend is made yet, and the case is listed in signoff/pending.
