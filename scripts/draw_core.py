@@ -436,7 +436,7 @@ def main():
         ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
         ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
         ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
-        ("XPK1", "XNK1"), ("XPK2", "XNK2"), ("XPQ", "XNQ"), ("tap", "tap")],
+        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
         isolated=("S", "SB"),
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
