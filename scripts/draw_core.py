@@ -36,7 +36,7 @@ GAP_SAME_WELL = 500
 TAP_MINIMUM = 420
 GATE_CONTACT_LIFT = 450
 CHANNEL_START = 600
-ISOLATION = 3
+ISOLATION = 1
 
 
 class LayoutError(Exception):
@@ -73,12 +73,13 @@ def read_schematic(cell):
     return ports, devices
 
 
-def pack(spans, isolated):
+def pack(spans, isolated, gap):
     """Give each span a track, sharing a track where spans leave Metal2 space between them.
-    Isolated nets come first, one track each, with empty tracks on either side."""
+    Isolated nets come first, one track each, with an empty track between them and gap more
+    before the rest."""
     alone = [net for net in isolated if net in spans]
-    placed = {net: 1 + 2 * index for index, net in enumerate(alone)}
-    first = 2 * len(alone) + ISOLATION if alone else 0
+    placed = {net: 2 * index for index, net in enumerate(alone)}
+    first = 2 * len(alone) - 1 + gap if alone else 0
     ends = []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         if net in placed:
@@ -162,7 +163,7 @@ class Block:
             raise LayoutError(f"{self.cell.name}: bodies on {' '.join(sorted(nets))} in one row")
         return nets.pop() if nets else None
 
-    def route(self, ports, isolated=(), spines=None):
+    def route(self, ports, isolated=(), spines=None, gap=ISOLATION):
         metal1 = self.layout.layer(*METAL1)
         gatpoly = self.layout.layer(*GATPOLY)
         n_height = max([box.top for row, _, box, *_ in self.items if row == "n"], default=0)
@@ -203,7 +204,10 @@ class Block:
         for net, found in sorted(channels.items(), key=lambda item: item[0] not in isolated):
             if len(found) < 2:
                 continue
-            xs = sorted(x for side in found.values() for x in side)
+            # A gate net's link goes where its drains are, so that only its gate track runs far.
+            xs = sorted(x for side, points in found.items() for x in points if side != "middle")
+            if not xs or net in isolated:
+                xs = sorted(x for side in found.values() for x in side)
             wanted = xs[len(xs) // 2] // 10 * 10
             def crowded(slot):
                 return any(abs(slot - other) < (3 if net in isolated or name in isolated else 1) * LINK_PITCH
@@ -232,7 +236,7 @@ class Block:
                 union = (min(spans[net][0] for net in alone), max(spans[net][1] for net in alone))
                 spans.update({net: union for net in alone})
             # stubs from the PMOS row meet the isolated tracks in the opposite order
-            index, count = pack(spans, isolated[::-1] if channel == "above" else isolated)
+            index, count = pack(spans, isolated[::-1] if channel == "above" else isolated, gap)
             tracks[channel] = (spans, index, count)
 
         middle_count = tracks["middle"][2]
@@ -377,11 +381,12 @@ def draw_replica(layout, cells, cell_columns, periphery_columns):
     # the rest. The periphery is moved left so that its links stay clear of them.
     start = dummy.width + 3 * LINK_PITCH
     spine = {"RBL": start}
-    for index, net in enumerate(["RWL", "VDD", "VSSA", "VSS", "PCH_N"]):
+    for index, net in enumerate(["RWL", "VSS", "VDD", "VSSA", "PCH_N"]):
         spine[net] = start + 4 * LINK_PITCH + 2 * LINK_PITCH * index
     offset = dummy.width - periphery.width
-    dummy.route((), spines={"RBL": [spine["RBL"]], "VDD": [spine["VDD"]], "VSSA": [spine["VSSA"]],
-                            "VSS": [spine["VSS"]], "WL": [spine["RWL"], spine["VSS"]]})
+    dummy.route((), isolated=("RBL",), gap=1,
+                spines={"RBL": [spine["RBL"]], "VDD": [spine["VDD"]], "VSSA": [spine["VSSA"]],
+                        "VSS": [spine["VSS"]], "WL": [spine["RWL"], spine["VSS"]]})
     periphery.route((), spines={net: [spine[net] - offset] for net in ("RBL", "VDD", "VSS", "PCH_N")})
 
     top = Block(layout, "replica_col", {})
@@ -427,18 +432,20 @@ def main():
     cells["precharge"] = draw(layout, "precharge", [
         ("tap", None), ("XP1", None), ("XP3", None), ("XP2", None), ("tap", None)])
 
-    # The latch pairs are in common centroid, each side split in halves A and B, and every
-    # device that loads S has its twin on SB at the same distance from the centre.
+    # The latch pairs are in common centroid, each side split in halves A and B, with the isolation
+    # and precharge devices of S and SB mirrored about the centre. The two detectors sit side by
+    # side next to the output stage, which keeps SETN and RSTN short, and S and SB run on tracks
+    # of equal length.
     cells["sense_amp"] = draw(layout, "sense_amp", [
-        ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
+        ("tap", "tap"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
-        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None),
-        ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
-        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
+        ("XPI2", "XNTB"), ("XPP2", None), ("XPP4", None), ("XPX1", "XNX1"), ("XPX2", "XNX2"), ("tap", "tap"),
+        ("XPX4", None), ("XPX5", None), ("XPX3", "XNX3"), ("XPG3", "XNG3"), ("XPG1", "XNG1"), ("XPG2", "XNG2"),
+        ("XPE1", "XNE1"), ("XPE2", "XNE2"),
         ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
         ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
         isolated=("S", "SB"),
-        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
+        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2"))
 
     # comparator and stop latch, each CMOS pair in one column
     cells["rep_cmp"] = draw(layout, "rep_cmp", [
@@ -450,13 +457,14 @@ def main():
         ("tap", "tap")])
 
     # Dummy cells stacked as a column, with the bitline precharge and the column's loads below.
-    # The access device sits at the spine side to keep RBL short.
+    # The access device sits at the spine side to keep RBL short, and RBL's devices in the
+    # periphery are the ones nearest the spines.
     cells["replica_col"] = draw_replica(layout, 16, [
         ("tap", "tap"), ("XP1", "XN1"), ("XP2", "XN2"), (None, "XA2"), (None, "XA1")], [
-        ("tap", "tap"), ("XPC", None), ("XPE", "XWA"), ("XRG", "XWB"), ("XRG1", None), ("XRG2", None),
-        ("XRG3", None), ("XDC", None), ("XDE", None), ("XSI", "XST"), ("XSP1", "XSN1"), ("XSP2", "XSN2"),
-        ("tap", "tap"), ("XSPT", None), ("XSPP", None), ("XSPE", None), ("XSXP", "XSXN"), ("XSRP", "XSRN"),
-        ("XSRW", None), ("tap", "tap")])
+        ("tap", "tap"), ("XSRW", None), ("XSRP", "XSRN"), ("XSXP", "XSXN"), ("XSPE", None), ("XSPP", None),
+        ("XSPT", None), ("tap", "tap"), ("XSP2", "XSN2"), ("XSP1", "XSN1"), ("XSI", "XST"), ("XDE", None),
+        ("XDC", None), ("XRG3", None), ("XRG2", None), ("XRG1", None), ("XRG", "XWB"), ("XPE", "XWA"),
+        ("XPC", None), ("tap", "tap")])
 
     for cell in cells.values():
         write(layout, cell)
