@@ -36,7 +36,7 @@ GAP_SAME_WELL = 500
 TAP_MINIMUM = 420
 GATE_CONTACT_LIFT = 450
 CHANNEL_START = 600
-ISOLATION = 1
+ISOLATION = 3
 
 
 class LayoutError(Exception):
@@ -432,20 +432,18 @@ def main():
     cells["precharge"] = draw(layout, "precharge", [
         ("tap", None), ("XP1", None), ("XP3", None), ("XP2", None), ("tap", None)])
 
-    # The latch pairs are in common centroid, each side split in halves A and B, with the isolation
-    # and precharge devices of S and SB mirrored about the centre. The two detectors sit side by
-    # side next to the output stage, which keeps SETN and RSTN short, and S and SB run on tracks
-    # of equal length.
+    # The latch pairs are in common centroid, each side split in halves A and B, and every
+    # device that loads S has its twin on SB at the same distance from the centre.
     cells["sense_amp"] = draw(layout, "sense_amp", [
-        ("tap", "tap"), ("XPP1", None), ("XPI1", "XNTA"),
+        ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
-        ("XPI2", "XNTB"), ("XPP2", None), ("XPP4", None), ("XPX1", "XNX1"), ("XPX2", "XNX2"), ("tap", "tap"),
-        ("XPX4", None), ("XPX5", None), ("XPX3", "XNX3"), ("XPG3", "XNG3"), ("XPG1", "XNG1"), ("XPG2", "XNG2"),
-        ("XPE1", "XNE1"), ("XPE2", "XNE2"),
+        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None),
+        ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
+        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
         ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
         ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
         isolated=("S", "SB"),
-        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2"))
+        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
     # comparator and stop latch, each CMOS pair in one column
     cells["rep_cmp"] = draw(layout, "rep_cmp", [
