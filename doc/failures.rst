@@ -256,3 +256,18 @@ point. In the slice the selected wordline carries one cell and its wire, while a
 loaded like a real wordline. A copy of the run with 15 more cells on the slice's wordline gave 191.6 mV.
 The same testbench's slope window is void at 1.32 V, because BL0 dips 20 mV as RDEN opens, before the
 wordline rises. Neither mend is made yet, and the case is listed in signoff/pending.
+
+Extracted core misses three limits in the macro
+-----------------------------------------------
+
+With the four drawn cells extracted in the macro testbenches (``[[cell]]`` layout entries on a scratch
+copy of the configuration, run through ``signoff sim``), and the array's wire loads taken from the
+replica column's extraction, clock to Q at ss reached 5.91 ns at 85 C, read energy at tt was 3.02 pJ,
+and every sa_offset sample at ss ended on a trial whose Q had not settled 2 ns after SAE. The dummy
+cell, 23.3 by 7.9 um in this two-row style, gives RBL 19.1 fF and RWL 10.9 fF of wire and, scaled to
+the array, 43.8 fF on every wordline. An earlier drawing put 31.7 fF on RBL and split 266 mV at tt and
+-40 C. A column order with both decision detectors beside the output stage cut the sense amplifier's
+wiring to 97.6 fF but moved its mean offset at tt to 27.7 mV, through uneven TAIL and SAE coupling onto
+S and SB, so the earlier order came back with three spare tracks (mean 7.1 mV). The core and the
+extracted wire loads stay out of the macro until a dummy cell of an array cell's size is drawn, and
+signoff/pending lists them.
