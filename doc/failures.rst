@@ -271,3 +271,14 @@ wiring to 97.6 fF but moved its mean offset at tt to 27.7 mV, through uneven TAI
 S and SB, so the earlier order came back with three spare tracks (mean 7.1 mV). The core and the
 extracted wire loads stay out of the macro until a dummy cell of an array cell's size is drawn, and
 signoff/pending lists them.
+
+Planted fault voided by a failed operating point
+------------------------------------------------
+
+In the first whole ``.ci/run``, the planted precharge fault was not counted as caught. Its write
+testbench at ss found no operating point: gmin and source stepping failed, the transient operating point
+stopped with "timestep too small", and every node, the VREF divider's first, turned to nan. The clean
+write testbench converged at the same corner. The testbench now uses KLU, like the macro testbenches,
+and both the clean and the faulted copy then converged at all five corners (precharge_order 0.59 to
+1.39 ns clean, -0.34 to -0.17 ns faulted, through ``signoff sim``). A ``.nodeset`` on the divider was
+tried first and refused by KLU, which cannot add the matrix elements that it needs.

@@ -45,7 +45,7 @@ XS vdd vref ra3 ra2 ra1 ra0 wlen rden pre_n cs3 cs2 cs1 cs0 wp wd q column_slice
 XLQ ql q vbench 0 sg13g2_inv_1
 CQ q 0 10f
 
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
 save v(vdd) v(xs.wl5) v(xs.pch_n) v(xs.bl0) v(xs.xc5.q) v(xs.bl0) v(xs.blb0) v(xs.stop)
