@@ -7,7 +7,7 @@ devices, about 15 ms a Newton iteration, so a macro testbench costs about 10 CPU
 at the checkers' reltol of 5e-3 and about 16 at the read testbench's 1e-3. doc/failures.rst gives the
 simulator settings that were tried.
 
-The table compares the plan's budget with the last whole ``.ci/run`` on a fresh clone on 8 cores, where
+The table compares the plan's budget with a whole ``.ci/run`` of commit 7cad8a1 on a fresh clone on 8 cores, where
 ``scripts/run_times.py`` took each run's wall time from its command and log files. Runs share the 8
 cores, so a run's wall time is close to its CPU time.
 

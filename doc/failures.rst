@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each failure met while the macro was designed, with its cause and the fix. Every figure here is from
-the schematic (transistors with junction areas and estimated wire loads). Each names the testbench and
-corner that gave it, run one at a time with ``signoff sim`` while designing, unless it says otherwise.
-No figure here is extracted or from the model.
+the schematic (transistors with junction areas and estimated wire loads), unless its note says that it
+is extracted, as the layout notes do. Each names the testbench and corner that gave it, run one at a
+time with ``signoff sim`` while designing, unless it says otherwise. No figure here is from the model.
 
 Post scripts found no waveform
 ------------------------------
@@ -282,3 +282,21 @@ write testbench converged at the same corner. The testbench now uses KLU, like t
 and both the clean and the faulted copy then converged at all five corners (precharge_order 0.59 to
 1.39 ns clean, -0.34 to -0.17 ns faulted, through ``signoff sim``). A ``.nodeset`` on the divider was
 tried first and refused by KLU, which cannot add the matrix elements that it needs.
+
+Layout lost a device after a schematic change
+---------------------------------------------
+
+When the sense amplifier's keeper NMOS became two devices in series for leakage, ``make layout`` stopped
+with "not placed XNK3", because the layout script places every device by name and fails on one it does
+not place. XNK3 is now placed beside XNK2, and the four cells' own configurations passed DRC, LVS and
+their rows again at tt, ss and ff.
+
+Rule measurement too slow, and one wrong test
+---------------------------------------------
+
+measure/rules.py first grew each substrate tie by a 256-sided disk through KLayout's general Minkowski
+sum, which took 18 s for LU.b on one of the kit's SRAM macros, read only to check the layer reading and
+not kept. Each box tie's rounded outline is now built directly, with the same area to the unit, and the
+whole run takes 9 s. KLayout's rounded_corners was faster still but gave 121 um2 too much area, so it
+would pass points beyond 20 um, and it was not used. One early test also expected a Metal1 violation
+from a case with a single line and no neighbour. The test was wrong and now expects none.

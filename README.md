@@ -38,7 +38,7 @@ through d_cosim and Verilator. Everything else is transistors.
 
 Every macro figure below is from the schematic: the blocks as transistors with junction areas,
 estimated wire loads and the sequencer in d_cosim, through `signoff run signoff/phetimedsram.toml` in a
-whole `.ci/run` on a fresh clone. No macro figure is extracted yet, because the drawn core is not yet
+whole `.ci/run` of commit 7cad8a1 on a fresh clone. No macro figure is extracted yet, because the drawn core is not yet
 in the macro testbenches (doc/layout.rst gives the figures with it in, which miss three limits). The
 drawn cells' own rows are extracted, from `signoff run signoff/CELL.toml` in the same run. No figure is
 from the model, which is not built. Clock to Q, split and energy are the worst of every read of the
@@ -77,9 +77,9 @@ The drawn cells, each in its configuration of kind analog at tt, ss (1.08 V, -40
 ![The drawn core: precharge, sense amplifier, comparator and replica column](doc/drawn_core.png)
 
 In standby the cells' ground VSSA rises to a retention level, 379 mV at ff, 1.32 V and 85 C and
-632 mV at ss and -40 C. The first read after standby draws more energy than an awake read, because
+632 mV at ss and -40 C (standby.vssa_mv in the run above, on the schematic). The first read after standby draws more energy than an awake read, because
 VSSA is pulled back down through the cells' gate capacitance, and the read testbench prints it apart
-as wake_read_pj (3.07 pJ at tt, over the 2.5 pJ of read_energy). signoff/pending lists this and every
+as wake_read_pj (3.03 pJ at tt in the run above, over the 2.5 pJ of read_energy). signoff/pending lists this and every
 other open item with its reason. The whole run ended in SIGNOFF OPEN for the macro configuration and
 SIGNOFF PASS for each drawn cell.
 
@@ -87,7 +87,7 @@ SIGNOFF PASS for each drawn cell.
 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
-The run above took 159 CPU-minutes and 1,449 s on 8 cores, and its longest run, checker64, 22.4
+The run above, of commit 7cad8a1, took 159 CPU-minutes and 1,449 s on 8 cores, and its longest run, checker64, 22.4
 minutes. Both are over the project's lines of 150 CPU-minutes and 20 minutes a run, and
 signoff/pending lists them. doc/cpu.rst compares each testbench with its budget.
 
