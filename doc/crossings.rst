@@ -44,16 +44,15 @@ No figure here is extracted or from the model.
 ss_hot and ff_cold are also the other temperature end of the ss and ff corners, which the read testbench
 already reaches in CI. The passive crossings keep the supply and temperature of their transistor corner.
 
-Every block kept working at every crossing, and every row that a block testbench prints held. The one
-figure outside a window of the specification is col_read's split at ff_cold, which the macro does not
-share (see `Findings`_).
+Every block kept working at every crossing, and every row that a block testbench prints held. The col_read
+figures come from the column slice as mended after the first pass (see `Findings`_).
 
 Results
 -------
 
 The testbenches ran at nominal, except sa_offset and rsnm, which ran the 30 fixed-seed mismatch samples of
 their rows. The ss, ff and tt columns are the same testbenches at the locked corners, run alongside for
-comparison. Figures in parentheses are void (see `Findings`_).
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -105,49 +104,49 @@ comparison. Figures in parentheses are void (see `Findings`_).
      - 6.01
    * - col_read, t_sae_ns
      - 0.676
-     - 0.286
-     - 0.512
+     - 0.287
+     - 0.513
      - 0.403
      - 0.546
      - 0.548
      - 0.401
      - 0.432
    * - col_read, split_mv
-     - 199.9
-     - 273.2
-     - 207.4
-     - 232.7
-     - 226.9
-     - 227.4
-     - 235.9
-     - 238.3
+     - 155.5
+     - 191.6
+     - 150.6
+     - 173.3
+     - 184.2
+     - 187.8
+     - 173.6
+     - 170.6
    * - col_read, bl_split_mv
-     - 222.4
-     - 306.5
-     - 231.6
-     - 265.6
-     - 261.3
-     - 262.1
-     - 266.6
-     - 265.8
+     - 174.9
+     - 219.7
+     - 171.4
+     - 201.9
+     - 211.5
+     - 215.9
+     - 201.2
+     - 194.3
    * - col_read, slope_v_per_ns
-     - 0.147
-     - (0.091)
-     - 0.218
-     - (0.069)
-     - 0.212
-     - 0.212
-     - (0.069)
-     - 0.273
+     - 0.129
+     - 0.363
+     - 0.184
+     - 0.259
+     - 0.189
+     - 0.191
+     - 0.259
+     - 0.223
    * - col_read, cbl_ff
-     - 30.4
-     - (159.8)
-     - 30.4
-     - (140.8)
-     - 29.9
-     - 29.9
-     - (140.7)
-     - 30.3
+     - 28.6
+     - 33.9
+     - 30.0
+     - 31.8
+     - 29.3
+     - 29.3
+     - 31.8
+     - 30.5
    * - col_read, q_ok
      - 1
      - 1
@@ -373,26 +372,20 @@ reads.
 Findings
 --------
 
-**col_read's split at ff_cold.** col_read printed 273.2 mV at ff_cold, above the 250 mV limit of the
-specification's split row, while the read testbench gives 201.7 to 204.7 mV at ff_cold. The
-column slice reads 43 to 72 mV above the macro at every point where both ran, so the excess belongs to
-the testbench. The cause is the wordline load. In the slice the selected wordline carries one cell and
-its wire, where the macro's carries 16 cells with 2.5 um access devices, while RWL has the same load in
-both. The slice's cell therefore turns on earlier against the replica, and the bitline has longer to fall
-before the RBL crossing. With 15 more cells on WL5 (their bitlines held at VDD), run directly in ngspice
-from a copy of the signoff run folder, col_read at ff_cold gave 191.6 mV. The split row is judged on the
-read testbench, which stays inside the window. The slice needs the other 15 cells on its wordline before
-its split can stand for the macro's.
+**col_read's split at ff_cold.** The first column slice carried one cell and its wire on the selected
+wordline, where a macro wordline carries 16 cells with 2.5 um access devices, while RWL had the same load
+in both. The slice's cell therefore turned on early against the replica, and col_read split 273.2 mV at
+ff_cold, above the 250 mV limit of the specification's split row, against 201.7 to 204.7 mV from the read
+testbench there. The slice now holds the other 15 cells of row 5, their bitlines tied to VDD, and the
+col_read rows of the table above come from that slice. Its split at ff_cold is 191.6 mV, and it lies
+between 150.6 and 191.6 mV at every point.
 
-**col_read's slope window at 1.32 V.** At ff, ff_cold and ff_wcs the slope and bitline capacitance of
-col_read come out at 0.07 to 0.09 V/ns and 141 to 160 fF, against 0.31 to 0.49 V/ns and 30 fF from
-cell_read at the same corners. A rerun of col_read at ff with the control lines saved, run directly in
-ngspice from a copy of its signoff run folder, showed why. When
-RDEN opens the column's read gate, BL0 dips 20 mV, to exactly the window's upper threshold (VDD less
-20 mV), before the wordline rises. The precharge release then lifts both bitlines about 50 mV above VDD.
-The window starts on the dip, so both figures are void at 1.32 V. At 1.08 and 1.2 V the window starts
-after the wordline, and the figures agree with cell_read within 3%. The window must start after the
-wordline reaches half VDD.
+**col_read's slope window at 1.32 V.** At 1.32 V BL0 dips 20 mV when RDEN opens the column's read gate,
+before the wordline rises, and the precharge release then lifts both bitlines about 50 mV above VDD. The
+first window started at VDD less 20 mV, so it started on the dip, and the slope and bitline capacitance
+at ff, ff_cold and ff_wcs were void (0.07 to 0.09 V/ns and 141 to 160 fF). The window now starts from
+BL0's level at the moment the wordline reaches half VDD, and gives 0.26 to 0.36 V/ns and 31.8 to 33.9 fF
+there.
 
 **Retention level at ff_hot_low.** VSSA stands by at 335.9 mV at ff, 1.08 V and 85 C, below the 0.36 V
 that the design asks at ff, 1.32 V and 85 C. The leakage there is 1.38 nA a bit and all 8 bits

@@ -255,7 +255,10 @@ point. In the slice the selected wordline carries one cell and its wire, while a
 16 cells with 2.5 um access devices, so the slice's cell turns on early against the replica, whose RWL is
 loaded like a real wordline. A copy of the run with 15 more cells on the slice's wordline gave 191.6 mV.
 The same testbench's slope window is void at 1.32 V, because BL0 dips 20 mV as RDEN opens, before the
-wordline rises. Neither mend is made yet, and the case is listed in signoff/pending.
+wordline rises. The slice now holds the other 15 cells of row 5, with their bitlines tied to VDD, and
+the slope window starts from BL0's level as the wordline reaches half VDD. col_read then split 150.6 to
+191.6 mV at every locked corner and crossing, and its bitline capacitance at 1.32 V came out at 31.8 to
+33.9 fF. The write testbench shares the slice, and its precharge_order at tt moved from 0.594 to 0.605 ns.
 
 Extracted core misses three limits in the macro
 -----------------------------------------------

@@ -49,13 +49,17 @@ tran 10p 60n 0 20p
 
 meas tran vsup find v(vdd) at=1n
 let half = vsup / 2
-let top = vsup - 0.02
-let low = vsup - 0.08
 meas tran t_wl when v(xs.wl5)=$&half rise=1 from=40n
+
+* the slope window starts from BL0's level as the wordline rises, because BL0 dips about 20 mV at
+* 1.32 V when RDEN opens, before the cell conducts
+meas tran bl_start find v(xs.bl0) at=$&t_wl
+let top = bl_start - 0.02
+let low = bl_start - 0.08
 meas tran t_cross when v(xs.rbl)=v(vref) fall=1 from=40n
 meas tran t_sae when v(xs.sae)=$&half rise=1 from=40n
-meas tran t_top when v(xs.bl0)=$&top fall=1 from=40n
-meas tran t_low when v(xs.bl0)=$&low fall=1 from=40n
+meas tran t_top when v(xs.bl0)=$&top fall=1 from=$&t_wl
+meas tran t_low when v(xs.bl0)=$&low fall=1 from=$&t_wl
 let t_early = t_wl + 100p
 meas tran icell avg v.xs.vcell#branch from=$&t_early to=$&t_sae
 meas tran dl_at find v(xs.dl) at=$&t_sae

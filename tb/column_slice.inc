@@ -26,6 +26,24 @@ XC13 BL0 BLB0 WL13 VDD 0 0 bitcell
 XC14 BL0 BLB0 WL14 VDD 0 0 bitcell
 XC15 BL0 BLB0 WL15 VDD 0 0 bitcell
 
+* the rest of row 5, so that WL5 carries 16 cells as a macro wordline does. Their bitlines stay within
+* about 0.2 V of VDD through a read, so they are tied to VDD here.
+XW1 VDD VDD WL5 VDD 0 0 bitcell
+XW2 VDD VDD WL5 VDD 0 0 bitcell
+XW3 VDD VDD WL5 VDD 0 0 bitcell
+XW4 VDD VDD WL5 VDD 0 0 bitcell
+XW5 VDD VDD WL5 VDD 0 0 bitcell
+XW6 VDD VDD WL5 VDD 0 0 bitcell
+XW7 VDD VDD WL5 VDD 0 0 bitcell
+XW8 VDD VDD WL5 VDD 0 0 bitcell
+XW9 VDD VDD WL5 VDD 0 0 bitcell
+XW10 VDD VDD WL5 VDD 0 0 bitcell
+XW11 VDD VDD WL5 VDD 0 0 bitcell
+XW12 VDD VDD WL5 VDD 0 0 bitcell
+XW13 VDD VDD WL5 VDD 0 0 bitcell
+XW14 VDD VDD WL5 VDD 0 0 bitcell
+XW15 VDD VDD WL5 VDD 0 0 bitcell
+
 * precharge of the four bitline pairs and the data lines
 XPRE0 BL0 BLB0 PCH_N VDD precharge
 XPRE1 BL1 BLB1 PCH_N VDD precharge
@@ -38,7 +56,7 @@ XSA DL DLB PCH_N SAE Q VDD 0 sense_amp
 XREP RBL RWL PCH_N VDD 0 0 replica_col
 XCMP RBL VREF RDEN RWL WLENI STOP SAE VDD 0 rep_cmp
 
-* wire loads as in the macro; the wordlines here see one column of cells, the rest stands as wire
+* wire loads as in the macro
 CBL0 BL0 0 4.8f
 CBLB0 BLB0 0 4.8f
 CBL1 BL1 0 4.8f
