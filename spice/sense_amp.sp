@@ -61,16 +61,17 @@ XPX4 SETN PREN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=
 XPX5 RSTN PREN VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * set
-XPX3 SET SETN VDD VDD sg13_lv_pmos w=0.8u l=0.2u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
+XPX3 SET SETN VDD VDD sg13_lv_pmos w=1.2u l=0.2u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 XNX3 SET SETN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Output latch, written only while SAE is high. SETN and RSTN are both high before the
 * decision, after precharge and after charge sharing with the data lines, so Q holds
 * whichever of PCH_N and the fall of SAE comes first.
-XNW1 QB SET NW VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XNW2 NW SAED VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XPW1 QB RSTN PW VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
-XPW2 PW SAEB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* The write stacks turn QB over within about 0.1 ns of the detector at ss, into the Q driver.
+XNW1 QB SET NW VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XNW2 NW SAED VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XPW1 QB RSTN PW VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
+XPW2 PW SAEB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 
 * stack nodes held while SAE is low, so the edge of SAE leaves no slow leak behind
 XNW3 NW SAEB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -84,7 +85,7 @@ XPK2 QB QK VDD VDD sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u
 XNK2 QB QK NK VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XNK3 NK QK VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* Q driver, 0.1 ns edges at ss into a kit gate and 10 fF of wire
+* Q driver, 0.1 ns edges at ss into a kit gate and 10 fF of wire, both edges alike
 XPQ Q QB VDD VDD sg13_lv_pmos w=2.6u l=0.2u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
-XNQ Q QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNQ Q QB VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=4.28u ps=4.28u
 .ends
