@@ -140,6 +140,6 @@ no top cell, or has a top cell without Activ or without any metal makes the scri
 | signoff/ | the configuration, the locked limits and the pending list; one configuration of kind analog for each drawn cell |
 | scripts/draw_core.py | the drawn core: precharge, sense_amp, rep_cmp and replica_col as GDS in build/gds (`make layout`) |
 | scripts/run_times.py | the wall time of every simulator run that signoff left, which `.ci/run` prints |
-| doc/ | the design review, the design failures, the drawn core, the crossing corners and the cost of the sign-off |
+| doc/ | the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
 | tests/ | tests of the measurements |
