@@ -28,14 +28,19 @@ layout:
 picture: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/core_picture.py
 
-# the array, the top netlist and the macro testbenches are typed out by scripts
-generated:
+# the wire loads, the array, the top netlist and the macro testbenches are typed out by scripts
+generated: layout
+	signoff extract signoff/replica_col.toml
+	$(PYTHON) scripts/wire_loads.py build/extracted/replica_col.spice spice/wire_loads.txt
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_benches.py
 
-check-generated:
+check-generated: layout
 	rm -rf build/generated
 	mkdir -p build/generated/spice build/generated/tb
+	signoff extract signoff/replica_col.toml
+	$(PYTHON) scripts/wire_loads.py build/extracted/replica_col.spice build/generated/spice/wire_loads.txt
+	diff -q build/generated/spice/wire_loads.txt spice/wire_loads.txt
 	$(PYTHON) scripts/gen_netlists.py build/generated
 	$(PYTHON) scripts/gen_benches.py build/generated
 	diff -r -q build/generated/spice/array.sp spice/array.sp
