@@ -32,11 +32,26 @@ VIA_PAD = 290
 TRACK_WIDTH = 240
 TRACK_PITCH = 500
 LINK_PITCH = 500
-GAP_SAME_WELL = 500
+GAP_SAME_WELL = 300
 TAP_MINIMUM = 420
 GATE_CONTACT_LIFT = 450
 CHANNEL_START = 600
+LEVEL_START = 150
 ISOLATION = 3
+SUPPLIES = ("VDD", "VSS")
+
+# the dummy cell, in nm: strip centres from the VDD side to the bitline side, pad size, pad to gate,
+# poly end cap, gate flag offset, spaces between cells and around tap rows, spine positions
+DUMMY_X = (330, 1250, 1940, 2860)
+PAD = 300
+PAD_GATE = 70
+ENDCAP = 180
+FLAG = 220
+LANDING = 310
+VSSA_VIA = 460
+CELL_SPACE = 210
+TAP_SPACE = 250
+SPINE_X = {"VSSA": -250, "VSS": 3500, "RWL": 4100}
 
 
 class LayoutError(Exception):
@@ -73,30 +88,51 @@ def read_schematic(cell):
     return ports, devices
 
 
-def pack(spans, isolated, gap):
+def nm(size):
+    return round(float(size.rstrip("u")) * 1000)
+
+
+def pack(spans, isolated, gap, levels=0):
     """Give each span a track, sharing a track where spans leave Metal2 space between them.
     Isolated nets come first, one track each, with an empty track between them and gap more
-    before the rest."""
+    before the rest. The supplies come last and beyond the levels over the row, so that their
+    stubs run outwards and no signal stub crosses them."""
     alone = [net for net in isolated if net in spans]
     placed = {net: 2 * index for index, net in enumerate(alone)}
     first = 2 * len(alone) - 1 + gap if alone else 0
-    ends = []
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-        if net in placed:
-            continue
-        for index, end in enumerate(ends):
-            if low > end + 300:
-                break
-        else:
-            index = len(ends)
-            ends.append(0)
-        ends[index] = high
-        placed[net] = first + index
-    return placed, first + len(ends)
+    count = first
+    for supplies in (False, True):
+        start = max(count, levels) if supplies else first
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+            if net in placed or (net in SUPPLIES) != supplies:
+                continue
+            for index, end in enumerate(ends):
+                if low > end + 300:
+                    break
+            else:
+                index = len(ends)
+                ends.append(0)
+            ends[index] = high
+            placed[net] = start + index
+        count = max(count, start + len(ends))
+    return placed, count
+
+
+def folded(name, width, fingers, limit):
+    """Fingers for a device, at least the schematic's, each no wider than limit and a whole
+    number of 10 nm. Fingers in parallel merge back into the schematic's device in LVS."""
+    if not limit:
+        return fingers
+    for count in range(fingers, width // 150 + 1):
+        if width % count == 0 and (width // count) % 10 == 0 and width // count <= limit:
+            return count
+    raise LayoutError(f"no finger count draws {name} within {limit} nm")
 
 
 class Block:
-    def __init__(self, layout, name, devices):
+    def __init__(self, layout, name, devices, fold=None):
+        self.fold = fold or {}
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.devices = devices
@@ -110,6 +146,11 @@ class Block:
     def square(self, layer, x, y, size):
         self.box(layer, x - size // 2, y - size // 2, x + size - size // 2, y + size - size // 2)
 
+    def contact(self, x, y):
+        # Metal1 runs 50 nm past the contact at both ends (M1.c1)
+        self.square(CONT, x, y, CONT_SIZE)
+        self.box(METAL1, x - 80, y - 130, x + 80, y + 130)
+
     def place(self, columns, mirrored):
         # the two devices of a column have their first gates in line
         x = 0
@@ -122,13 +163,13 @@ class Block:
                     parts.append((row, "tap", pya.Box(0, 0, 300, TAP_MINIMUM), None, None, 150, False))
                     continue
                 device = self.devices[name]
-                finger = round(float(device["w"].rstrip("u")) * 1000) / int(device["ng"])
-                if finger < 300 and finger % 10:
+                fingers = folded(name, nm(device["w"]), int(device["ng"]), self.fold.get(row))
+                if nm(device["w"]) // fingers < 300 and nm(device["w"]) // fingers % 10:
                     raise LayoutError(f"{self.cell.name}: the PCell draws no contacts for {name}'s fingers")
                 if device["kind"][0] != row:
                     raise LayoutError(f"{self.cell.name}: {name} is in the wrong row")
                 pcell = self.layout.create_cell(device["kind"], "SG13_dev", {
-                    "w": device["w"], "l": device["l"], "ng": device["ng"]})
+                    "w": device["w"], "l": device["l"], "ng": str(fingers)})
                 if pcell is None:
                     raise LayoutError(f"the kit's {device['kind']} PCell is missing")
                 mirror = name in mirrored
@@ -169,6 +210,12 @@ class Block:
         n_height = max([box.top for row, _, box, *_ in self.items if row == "n"], default=0)
         p_height = max([box.top for row, _, box, *_ in self.items if row == "p"], default=0)
         n_contact = n_height + GATE_CONTACT_LIFT
+
+        # Tracks over each row come first, as high as the row's gate contacts allow, so that a source
+        # or drain reaches its track through its own strip. Further tracks lie beyond the row.
+        levels = {channel: max(0, (height + 125 - 145 - LEVEL_START) // TRACK_PITCH + 1)
+                  for channel, height in (("below", n_height), ("above", p_height))}
+        levels["middle"] = 0
 
         # terminals, the PMOS row's in its own unflipped frame
         gates = []
@@ -216,11 +263,11 @@ class Block:
             for side in found.values():
                 side.append(links[net])
 
-        # a spine net's first track runs on to its spines, beyond every link
+        # a spine net's track nearest the top runs on to its spines, beyond every link
         for net, xs in (spines or {}).items():
             if net not in channels:
                 raise LayoutError(f"{self.cell.name}: {net} reaches no device")
-            first = next(c for c in ("below", "middle", "above") if c in channels[net])
+            first = next(c for c in ("above", "middle", "below") if c in channels[net])
             channels[net][first].extend(xs)
 
         tracks = {}
@@ -236,7 +283,7 @@ class Block:
                 union = (min(spans[net][0] for net in alone), max(spans[net][1] for net in alone))
                 spans.update({net: union for net in alone})
             # stubs from the PMOS row meet the isolated tracks in the opposite order
-            index, count = pack(spans, isolated[::-1] if channel == "above" else isolated, gap)
+            index, count = pack(spans, isolated[::-1] if channel == "above" else isolated, gap, levels[channel])
             tracks[channel] = (spans, index, count)
 
         middle_count = tracks["middle"][2]
@@ -244,11 +291,12 @@ class Block:
         p_top = p_contact + GATE_CONTACT_LIFT + p_height
         def track_y(channel, net):
             index = tracks[channel][1][net]
-            if channel == "below":
-                return -CHANNEL_START - index * TRACK_PITCH
             if channel == "middle":
                 return n_contact + CHANNEL_START + index * TRACK_PITCH
-            return p_top + CHANNEL_START + index * TRACK_PITCH
+            outer = index - levels[channel]
+            if channel == "below":
+                return LEVEL_START + index * TRACK_PITCH if outer < 0 else -CHANNEL_START - outer * TRACK_PITCH
+            return p_top - LEVEL_START - index * TRACK_PITCH if outer < 0 else p_top + CHANNEL_START + outer * TRACK_PITCH
 
         # devices and taps, the PMOS row mirrored so that its gates face the NMOS row
         flip = {"n": lambda y: y, "p": lambda y: p_top - y}
@@ -275,7 +323,7 @@ class Block:
             start = flip[row](y + 60)
             track = track_y(channel, net)
             self.box(METAL1, x - 80, start, x + 80, track)
-            self.square(METAL1, x, track, VIA_PAD)
+            self.square(METAL1, x, track, LANDING)
             self.square(VIA1, x, track, VIA_SIZE)
 
         # Gates, with a poly contact beyond the row. Facing gates of one net a few nm apart (fingers
@@ -303,7 +351,7 @@ class Block:
 
         for net, slot in links.items():
             ys = [track_y(channel, net) for channel in channels[net]]
-            self.box(METAL3, slot - 120, min(ys) - 145, slot + 120, max(ys) + 145)
+            self.box(METAL3, slot - TRACK_WIDTH // 2, min(ys) - 145, slot + TRACK_WIDTH // 2, max(ys) + 145)
             for y in ys:
                 self.square(VIA2, slot, y, VIA_SIZE)
 
@@ -312,8 +360,10 @@ class Block:
                 y = track_y(channel, net)
                 self.box(METAL2, low, y - TRACK_WIDTH // 2, high, y + TRACK_WIDTH // 2)
 
-        self.spine_y = {net: track_y(next(c for c in ("below", "middle", "above") if c in channels[net]), net)
+        self.spine_y = {net: track_y(next(c for c in ("above", "middle", "below") if c in channels[net]), net)
                         for net in spines or {}}
+        self.tracks = {net: (tracks[channel][0][net][0], track_y(channel, net))
+                       for channel in ("below", "middle", "above") for net in tracks[channel][0]}
 
         # ports, on a Metal2 track
         for net in ports:
@@ -343,19 +393,135 @@ class Block:
                 self.box(PSD, box.left - 180, flip["p"](box.top) - 300, box.right + 180, flip["p"](box.bottom) + 300)
 
 
-def draw(layout, cell, columns, isolated=(), mirrored=()):
+def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None):
     ports, devices = read_schematic(cell)
     placed = [name for column in columns for name in column if name not in (None, "tap")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{cell}: placed {' '.join(placed)}, not placed {' '.join(sorted(missing))}")
-    block = Block(layout, cell, devices)
+    block = Block(layout, cell, devices, fold)
     block.place(columns, mirrored)
-    block.route(ports, isolated)
+    block.route(ports, isolated, gap=gap)
     return block.cell
 
 
-def draw_replica(layout, cells, cell_columns, periphery_columns):
+def dummy_sizes(template):
+    """Width and length of the pull-down, pull-up and access devices, each pair alike."""
+    sizes = {}
+    for left, right in (("XN1", "XN2"), ("XP1", "XP2"), ("XA1", "XA2")):
+        pair = [(nm(template[name]["w"]), nm(template[name]["l"])) for name in (left, right)]
+        if pair[0] != pair[1] or template[left]["ng"] != "1":
+            raise LayoutError(f"replica_col: {left} and {right} must be alike and of one finger")
+        if pair[0][0] > PAD:
+            raise LayoutError(f"replica_col: {left} is wider than the dummy cell's {PAD} nm diffusion")
+        sizes[left[:2]] = pair[0]
+    return sizes
+
+
+def draw_dummy(layout, template):
+    """One dummy cell in plain shapes on an array cell's footprint: four vertical diffusion strips,
+    access and pull-down in line on each side and the long pull-ups in the middle, the bitline on
+    Metal2 at the right and its VDD partner at the left."""
+    sizes = dummy_sizes(template)
+    (wn, ln), (wp, lp), (wa, la) = sizes["XN"], sizes["XP"], sizes["XA"]
+    block = Block(layout, "replica_dummy", {})
+    x_b, x_p2, x_p1, x_a = DUMMY_X
+
+    # y along a strip: VSSA pad, pull-down, storage pad, access, bitline pad
+    pull_down = PAD + PAD_GATE
+    middle = pull_down + ln + PAD_GATE
+    access = middle + PAD + PAD_GATE
+    top_pad = access + la + PAD_GATE
+    pull_up = PAD + PAD_GATE
+    up_pad = pull_up + lp + PAD_GATE
+    block.height = top_pad + PAD
+
+    for x in (x_b, x_a):
+        for y in (0, middle, top_pad):
+            block.box(ACTIV, x - PAD // 2, y, x + PAD // 2, y + PAD)
+            block.contact(x, y + PAD // 2)
+        block.box(ACTIV, x - wn // 2, PAD, x + wn - wn // 2, middle)
+        block.box(ACTIV, x - wa // 2, middle + PAD, x + wa - wa // 2, top_pad)
+        block.box(GATPOLY, x - ENDCAP - wa // 2, access, x + ENDCAP + wa - wa // 2, access + la)
+    for x in (x_p2, x_p1):
+        for y in (0, up_pad):
+            block.box(ACTIV, x - PAD // 2, y, x + PAD // 2, y + PAD)
+            block.contact(x, y + PAD // 2)
+        block.box(ACTIV, x - wp // 2, PAD, x + wp - wp // 2, up_pad)
+        block.box(GATPOLY, x - ENDCAP - wp // 2, pull_up, x + ENDCAP + wp - wp // 2, pull_up + lp)
+
+    # Each pull-down gate runs on as an arm to its side's pull-up, as in a cross-coupled cell.
+    block.box(GATPOLY, x_b - ENDCAP - wn // 2, pull_down, x_p2, pull_down + ln)
+    block.box(GATPOLY, x_p1, pull_down, x_a + ENDCAP + wn - wn // 2, pull_down + ln)
+
+    # gate contacts on flags beside the channels: Q on XP2, VDD on XP1, the wordline on both accesses
+    wordline_y = access + la - 240
+    flags = {"Q": (x_p2 - wp // 2 - FLAG, pull_up + lp // 2 - 200),
+             "VDD": (x_p1 + wp - wp // 2 + FLAG, pull_up + 3 * lp // 4),
+             "WL_B": (x_b + wa - wa // 2 + FLAG, wordline_y),
+             "WL_A": (x_a - wa // 2 - FLAG, wordline_y)}
+    owners = {"Q": x_p2, "VDD": x_p1, "WL_B": x_b, "WL_A": x_a}
+    for name, (x, y) in flags.items():
+        block.box(GATPOLY, min(x, owners[name]) - PAD // 2, y - PAD // 2, max(x, owners[name]) + PAD // 2,
+                  y + PAD // 2)
+        block.contact(x, y)
+
+    # Metal1: storage nodes, VSSA pads, supplies and the wordline
+    store = middle + PAD // 2
+    half = 80
+    block.box(METAL1, x_b - half, store - half, x_p2 + half, store + half)
+    block.box(METAL1, x_p2 - half, PAD // 2 - half, x_p2 + half, store + half)
+    block.box(METAL1, x_p1 - half, store - half, x_a + half, store + half)
+    qx, qy = flags["Q"]
+    block.box(METAL1, x_p1 - half, PAD // 2 - half, x_p1 + half, qy + half)
+    block.box(METAL1, qx - half - 50, qy - half, x_p1 + half, qy + half)
+    for x, via in ((x_b, x_b + VSSA_VIA), (x_a, x_a - VSSA_VIA)):
+        block.box(METAL1, min(x, via) - half, PAD // 2 - half, max(x, via) + half, PAD // 2 + half)
+        block.square(METAL1, via, PAD // 2, VIA_PAD)
+        block.square(VIA1, via, PAD // 2, VIA_SIZE)
+        block.box(METAL2, via - 150, PAD // 2 - 245, via + 150, PAD // 2 + 245)
+        block.square(VIA2, via, PAD // 2, VIA_SIZE)
+    vx, vy = flags["VDD"]
+    block.square(METAL1, vx, vy, LANDING)
+    block.square(VIA1, vx, vy, VIA_SIZE)
+    block.box(METAL2, x_b - 100, vy - 100, vx + 145, vy + 100)
+    block.square(METAL2, vx, vy, VIA_PAD)
+    up = up_pad + PAD // 2
+    bit = top_pad + PAD // 2
+    block.box(METAL1, x_b - half, up - half, x_p1 + half, bit + half)
+    block.square(METAL1, x_b, bit, LANDING)
+    block.square(VIA1, x_b, bit, VIA_SIZE)
+    block.square(METAL1, x_a, bit, LANDING)
+    block.square(VIA1, x_a, bit, VIA_SIZE)
+    block.box(METAL1, flags["WL_B"][0] - half, wordline_y - half, SPINE_X["RWL"] + 145, wordline_y + half)
+
+    block.wordline_y = wordline_y
+    block.vssa_y = PAD // 2
+    return block
+
+
+def draw_tap_row(layout):
+    """Substrate tie under the bitline side and a well tie in the pull-ups' well, between groups of
+    dummy cells, so that no device is more than four cells from a tie."""
+    block = Block(layout, "replica_tap", {})
+    x_b, x_p2, x_p1, x_a = DUMMY_X
+    well = (x_p2 + x_p1) // 2
+    for x in (x_a, well):
+        block.box(ACTIV, x - PAD // 2, 0, x + PAD // 2, TAP_MINIMUM)
+        block.contact(x, TAP_MINIMUM // 2)
+    block.box(PSD, x_a - 220, -30, x_a + 320, TAP_MINIMUM + 30)
+    y = TAP_MINIMUM // 2
+    block.box(METAL1, x_a - 80, y - 80, SPINE_X["VSS"] + 145, y + 80)
+    block.square(METAL1, SPINE_X["VSS"], y, VIA_PAD)
+    block.square(VIA1, SPINE_X["VSS"], y, VIA_SIZE)
+    block.box(METAL1, x_b - 145, y - 80, well + 80, y + 80)
+    block.square(METAL1, x_b, y, LANDING)
+    block.square(VIA1, x_b, y, VIA_SIZE)
+    block.height = TAP_MINIMUM
+    return block
+
+
+def draw_replica(layout, cells, periphery_columns):
     ports, devices = read_schematic("replica_col")
 
     # The dummy cell is drawn once from cell 0, and every cell must be its copy.
@@ -364,7 +530,7 @@ def draw_replica(layout, cells, cell_columns, periphery_columns):
         names = [name for name in devices if name.endswith(f"_{index}")]
         wordline = devices[f"XA1_{index}"]["g"]
         wordlines.append(wordline)
-        rename = {f"Q{index}": "Q", wordline: "WL"}
+        rename = {f"Q{index}": "Q", f"QB{index}": "QB", wordline: "WL"}
         for name in names:
             device = dict(devices.pop(name))
             for pin in "dgs":
@@ -372,47 +538,82 @@ def draw_replica(layout, cells, cell_columns, periphery_columns):
             base = name.rsplit("_", 1)[0]
             if template.setdefault(base, device) != device:
                 raise LayoutError(f"replica_col: {name} differs from cell 0")
-    dummy = Block(layout, "replica_dummy", template)
-    dummy.place(cell_columns, ())
+    if set(template) != {"XN1", "XN2", "XP1", "XP2", "XA1", "XA2"}:
+        raise LayoutError(f"replica_col: the dummy cell holds {' '.join(sorted(template))}, not a 6T cell")
+    dummy = draw_dummy(layout, template)
+    tap = draw_tap_row(layout)
+
+    # The periphery sits below and left of the column, and its spine nets run right to Metal3
+    # drops under the column's lines, clear of its own links.
     periphery = Block(layout, "replica_periphery", devices)
     periphery.place(periphery_columns, ())
-
-    # Metal3 spines beside the column carry its nets from cell to cell, RBL nearest and apart from
-    # the rest. The periphery is moved left so that its links stay clear of them.
-    start = dummy.width + 3 * LINK_PITCH
-    spine = {"RBL": start}
-    for index, net in enumerate(["RWL", "VSS", "VDD", "VSSA", "PCH_N"]):
-        spine[net] = start + 4 * LINK_PITCH + 2 * LINK_PITCH * index
-    offset = dummy.width - periphery.width
-    dummy.route((), isolated=("RBL",), gap=1,
-                spines={"RBL": [spine["RBL"]], "VDD": [spine["VDD"]], "VSSA": [spine["VSSA"]],
-                        "VSS": [spine["VSS"]], "WL": [spine["RWL"], spine["VSS"]]})
-    periphery.route((), spines={net: [spine[net] - offset] for net in ("RBL", "VDD", "VSS", "PCH_N")})
-
+    drops = {"VDD": DUMMY_X[0], "RBL": DUMMY_X[3], "VSS": SPINE_X["VSS"]}
+    offset = SPINE_X["VSSA"] - 3 * LINK_PITCH - periphery.width
+    # RSN is kept off PCH_N's neighbouring tracks, because their coupling lifts RBL above VDD through
+    # the read gate and isolation device by over 20 mV when the precharge ends
+    periphery.route((), isolated=("RSN",), gap=1, spines={net: [x - offset] for net, x in drops.items()})
     top = Block(layout, "replica_col", {})
-    dummy_box = dummy.cell.bbox()
-    periphery_box = periphery.cell.bbox()
-    vias = {net: [] for net in spine}
     top.cell.insert(pya.CellInstArray(periphery.cell.cell_index(), pya.Trans(offset, 0)))
-    for net in ("RBL", "VDD", "VSS", "PCH_N"):
-        vias[net].append(periphery.spine_y[net])
-    pitch = dummy_box.height() + CHANNEL_START
-    base = periphery_box.top + CHANNEL_START - dummy_box.bottom
+
+    # tap rows below the first cell, after every eighth cell and above the last
+    y = periphery.cell.bbox().top + 2 * CHANNEL_START
+    bottom = y
+    wordline_vias, vssa = [], []
     for index, wordline in enumerate(wordlines):
-        y = base + index * pitch
+        if index % 8 == 0:
+            top.cell.insert(pya.CellInstArray(tap.cell.cell_index(), pya.Trans(0, y + TAP_SPACE)))
+            y += 2 * TAP_SPACE + tap.height
+        elif index:
+            y += CELL_SPACE
         top.cell.insert(pya.CellInstArray(dummy.cell.cell_index(), pya.Trans(0, y)))
-        for net in ("RBL", "VDD", "VSSA", "VSS"):
-            vias[net].append(y + dummy.spine_y[net])
-        vias[wordline if wordline in spine else "missing"].append(y + dummy.spine_y["WL"])
-    for net, ys in vias.items():
-        x = spine[net]
-        for y in ys:
-            top.square(VIA2, x, y, VIA_SIZE)
-        top.box(METAL3, x - 120, min(ys) - 145, x + 120, max(max(ys) + 145, min(ys) + 1000))
-        top.box(METAL3_PIN, x - 120, min(ys) - 145, x + 120, min(ys) + 145)
-        top.cell.shapes(layout.layer(*METAL3_TEXT)).insert(pya.Text(net, pya.Trans(x, min(ys))))
-    if set(ports) != set(spine):
-        raise LayoutError(f"replica_col: ports {' '.join(ports)} are not the spines")
+        if wordline not in ("RWL", "VSS"):
+            raise LayoutError(f"replica_col: cell {index} has its wordline on {wordline}")
+        wordline_vias.append((SPINE_X[wordline], y + dummy.wordline_y, wordline))
+        vssa.append(y + dummy.vssa_y)
+        y += dummy.height
+    top.cell.insert(pya.CellInstArray(tap.cell.cell_index(), pya.Trans(0, y + TAP_SPACE)))
+    y += 2 * TAP_SPACE + tap.height
+
+    # well and implant over the pull-up strips of the whole column
+    x_b, x_p2, x_p1, x_a = DUMMY_X
+    top.box(NWELL, x_p2 - PAD // 2 - 310, bottom - 400, x_p1 + PAD // 2 + 310, y + 400)
+    for index, vssa_y in enumerate(vssa):
+        cell_y = vssa_y - dummy.vssa_y
+        top.box(PSD, x_p2 - 375, cell_y - 180, x_p1 + 375, cell_y + dummy.height + 110)
+
+    # Metal2 bitline and supply lines through the column, and the spines beside it
+    for x, net in ((x_a, "RBL"), (x_b, "VDD")):
+        top.box(METAL2, x - 100, bottom - 400, x + 100, y)
+    for x, y_word, net in wordline_vias:
+        top.square(VIA1, x, y_word, VIA_SIZE)
+        top.square(METAL1, x, y_word, VIA_PAD)
+    rwl = [y_word for _, y_word, net in wordline_vias if net == "RWL"]
+    top.box(METAL2, SPINE_X["RWL"] - 100, min(rwl) - 145, SPINE_X["RWL"] + 100, max(rwl) + 145)
+    top.box(METAL2, SPINE_X["VSS"] - 100, bottom - 400, SPINE_X["VSS"] + 100, y)
+    top.box(METAL2, SPINE_X["VSSA"] - 100, bottom - 400, SPINE_X["VSSA"] + 100, max(vssa) + 145)
+    for vssa_y in vssa:
+        top.box(METAL3, SPINE_X["VSSA"] - 145, vssa_y - 120, x_a - VSSA_VIA + 150, vssa_y + 120)
+        top.square(VIA2, SPINE_X["VSSA"], vssa_y, VIA_SIZE)
+
+    # Metal3 drops from the column's lines to the periphery's tracks
+    drop_top = bottom - 250
+    for net, x in drops.items():
+        track = periphery.spine_y[net]
+        top.square(VIA2, x, track, VIA_SIZE)
+        top.square(VIA2, x, drop_top, VIA_SIZE)
+        top.box(METAL3, x - 120, track - 145, x + 120, drop_top + 145)
+        top.box(METAL3_PIN, x - 120, track - 145, x + 120, track + 145)
+        top.cell.shapes(layout.layer(*METAL3_TEXT)).insert(pya.Text(net, pya.Trans(x, track)))
+    # PCH_N reaches only the periphery, so its pin is on its own track there
+    low, y_pin = periphery.tracks["PCH_N"]
+    top.box(METAL2_PIN, offset + low, y_pin - TRACK_WIDTH // 2, offset + low + 290, y_pin + TRACK_WIDTH // 2)
+    top.cell.shapes(layout.layer(*METAL2_TEXT)).insert(pya.Text("PCH_N", pya.Trans(offset + low + 145, y_pin)))
+    for net, y_pin in (("RWL", min(rwl)), ("VSSA", bottom - 255)):
+        x = SPINE_X[net]
+        top.box(METAL2_PIN, x - 100, y_pin - 145, x + 100, y_pin + 145)
+        top.cell.shapes(layout.layer(*METAL2_TEXT)).insert(pya.Text(net, pya.Trans(x, y_pin)))
+    if set(ports) != set(drops) | {"RWL", "VSSA", "PCH_N"}:
+        raise LayoutError(f"replica_col: ports {' '.join(ports)} are not the column's lines")
     return top.cell
 
 
@@ -442,7 +643,7 @@ def main():
         ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
         ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
         ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
-        isolated=("S", "SB"),
+        isolated=("S", "SB"), gap=1, fold={"p": 1500},
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
     # comparator and stop latch, each CMOS pair in one column
@@ -455,10 +656,8 @@ def main():
         ("tap", "tap")])
 
     # Dummy cells stacked as a column, with the bitline precharge and the column's loads below.
-    # The access device sits at the spine side to keep RBL short, and RBL's devices in the
-    # periphery are the ones nearest the spines.
+    # RBL's devices in the periphery are the ones nearest the column.
     cells["replica_col"] = draw_replica(layout, 16, [
-        ("tap", "tap"), ("XP1", "XN1"), ("XP2", "XN2"), (None, "XA2"), (None, "XA1")], [
         ("tap", "tap"), ("XSRW", None), ("XSRP", "XSRN"), ("XSXP", "XSXN"), ("XSPE", None), ("XSPP", None),
         ("XSPT", None), ("tap", "tap"), ("XSP2", "XSN2"), ("XSP1", "XSN1"), ("XSI", "XST"), ("XDE", None),
         ("XDC", None), ("XRG3", None), ("XRG2", None), ("XRG1", None), ("XRG", "XWB"), ("XPE", "XWA"),

@@ -39,6 +39,17 @@ def wire_loads(root):
     return loads["bitline_fF_per_cell"], loads["wordline_fF_per_cell"]
 
 
+def cells_on_rwl():
+    count = 0
+    for line in (Path(__file__).resolve().parent.parent / "spice/replica_col.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XA1_") and words[2] == "RWL":
+            count += 1
+    if not 0 < count < COLUMNS:
+        raise SystemExit(f"spice/replica_col.sp: {count} dummy cells on RWL")
+    return count
+
+
 def array_netlist():
     bitlines = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
     wordlines = " ".join(f"WL{r}" for r in range(ROWS - 1, -1, -1))
@@ -50,7 +61,7 @@ def array_netlist():
     return "\n".join(lines) + "\n"
 
 
-def top_netlist(bitline_ff, wordline_ff):
+def top_netlist(bitline_ff, wordline_ff, replica_cells):
     pins = "VDD VSS VREF CLK RSTN CE WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0"
     wordlines = " ".join(f"WL{r}" for r in range(ROWS - 1, -1, -1))
     bitlines = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
@@ -88,7 +99,9 @@ def top_netlist(bitline_ff, wordline_ff):
         out.append(f"CBLB{c} BLB{c} VSS {cap:g}f")
     for r in range(ROWS):
         out.append(f"CWL{r} WL{r} VSS {round(wordline_ff * COLUMNS, 3):g}f")
-    out.append(f"CRWL RWL VSS {round(wordline_ff * COLUMNS, 3):g}f")
+    # RWL reaches only the replica's cells, whose wire is extracted, so the wire of the other cells
+    # of a wordline hangs here, as their gates do in rowdec
+    out.append(f"CRWL RWL VSS {round(wordline_ff * (COLUMNS - replica_cells), 3):g}f")
     out.append(f"CVSSA VSSA VSS {ARRAY_GROUND_FF_PER_CELL * (ROWS + 1) * COLUMNS:g}f")
     for b in range(BITS):
         out.append(f"CDL{b} DL{b} VSS {DATA_LINE_FF:g}f")
@@ -107,7 +120,7 @@ def top_netlist(bitline_ff, wordline_ff):
 def main(root):
     spice = Path(root) / "spice"
     (spice / "array.sp").write_text(array_netlist())
-    (spice / "phetimedsram.sp").write_text(top_netlist(*wire_loads(root)))
+    (spice / "phetimedsram.sp").write_text(top_netlist(*wire_loads(root), cells_on_rwl()))
 
 
 if __name__ == "__main__":
