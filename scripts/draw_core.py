@@ -152,11 +152,13 @@ class Block:
         self.box(METAL1, x - 80, y - 130, x + 80, y + 130)
 
     def place(self, columns, mirrored):
-        # the two devices of a column have their first gates in line
+        # The two devices of a column have their first gates in line, unless a third entry moves the
+        # NMOS gate right by that many nm, clear of a PMOS gate of another net.
         x = 0
         for column in columns:
+            shift = column[2] if len(column) > 2 else 0
             parts = []
-            for row, name in zip("pn", column):
+            for row, name in zip("pn", column[:2]):
                 if name is None:
                     continue
                 if name == "tap":
@@ -178,7 +180,8 @@ class Block:
                 if mirror:
                     activ = pya.Box(-activ.right, activ.bottom, -activ.left, activ.top)
                     gates = [-gate for gate in gates]
-                parts.append((row, device["kind"], activ, pcell, device, min(gates) - activ.left, mirror))
+                parts.append((row, device["kind"], activ, pcell, device,
+                              min(gates) - activ.left - (shift if row == "n" else 0), mirror))
             anchor = x + max(part[5] for part in parts)
             right = x
             for row, kind, activ, pcell, device, offset, mirror in parts:
@@ -395,7 +398,7 @@ class Block:
 
 def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None):
     ports, devices = read_schematic(cell)
-    placed = [name for column in columns for name in column if name not in (None, "tap")]
+    placed = [name for column in columns for name in column[:2] if name not in (None, "tap")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{cell}: placed {' '.join(placed)}, not placed {' '.join(sorted(missing))}")
@@ -638,22 +641,23 @@ def main():
     cells["sense_amp"] = draw(layout, "sense_amp", [
         ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
-        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None),
+        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None), ("XPX3", "XNX3"),
         ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
-        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
+        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"),
         ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
         ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
         isolated=("S", "SB"), gap=1, fold={"p": 1500},
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
-    # comparator and stop latch, each CMOS pair in one column
+    # The mirror nodes D1 and OUT carry only the tail current, so their devices sit side by side,
+    # the input pair beside its loads with the gates moved apart.
     cells["rep_cmp"] = draw(layout, "rep_cmp", [
-        ("tap", "tap"), ("XPU5", None), (None, "XN1"), ("XP1", None), ("XP2", None), (None, "XN2"),
-        ("XPU1", "XT1"), ("XPU2", None), ("XPU3", "XT2"), ("XPU4", None), ("XPC", "XNC"),
+        ("tap", "tap"), ("XPU5", None),
+        ("XPU3", "XT2"), ("XPU1", "XT1"), ("XP1", "XN1", 500), ("XP2", "XN2", 500), ("XPU2", None),
+        ("XPU4", None), ("XPC", "XNC"),
         ("XPS1", "XNS1"), ("XPS2", "XNS2"), (None, "XNK1"), ("XPS3", "XNS3"), ("XPS4", "XNS4"),
-        (None, "XNK2"), ("XPF", "XNF"), ("tap", "tap"), ("XPD1", "XND1"), ("XPD2", "XND2"),
-        ("XPT", "XNT"), ("XPA", "XNA"), ("XPM1", "XNM1"), ("XPM2", "XNM2"), ("XPM3", "XNM3"),
-        ("tap", "tap")])
+        (None, "XNK2"), ("XPF", "XNF"), ("XPA", "XNA"), ("tap", "tap"), ("XPD1", "XND1"), ("XPD2", "XND2"),
+        ("XPT", "XNT"), ("XPM3", "XNM3"), ("XPM2", "XNM2"), ("XPM1", "XNM1"), ("tap", "tap")])
 
     # Dummy cells stacked as a column, with the bitline precharge and the column's loads below.
     # RBL's devices in the periphery are the ones nearest the column.
