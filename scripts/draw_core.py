@@ -642,10 +642,9 @@ def main():
         ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
         ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None), ("XPX3", "XNX3"),
-        ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
-        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"),
-        ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
-        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
+        ("XPX4", None), ("XPX5", None), ("XPW1", "XNW1", 500), ("XPW3", "XNW2"), ("XPW2", "XNW3"),
+        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap"),
+        ("XPG3", "XNG3"), ("XPG1", "XNG1"), ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("tap", "tap")],
         isolated=("S", "SB"), gap=1, fold={"p": 1500},
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
