@@ -94,28 +94,34 @@ def nm(size):
 
 def pack(spans, isolated, gap, levels=0):
     """Give each span a track, sharing a track where spans leave Metal2 space between them.
-    Isolated nets come first, one track each, with an empty track between them and gap more
-    before the rest. The supplies come last and beyond the levels over the row, so that their
-    stubs run outwards and no signal stub crosses them."""
+    Signals take the levels over the row first. Isolated nets come next, beyond the row, one track
+    each with an empty track between them and gap more before the remaining signals. The supplies
+    come last, so that their stubs run outwards and no signal stub crosses them."""
     alone = [net for net in isolated if net in spans]
-    placed = {net: 2 * index for index, net in enumerate(alone)}
-    first = 2 * len(alone) - 1 + gap if alone else 0
-    count = first
+    placed = {net: levels + 2 * index for index, net in enumerate(alone)}
+    after = levels + (2 * len(alone) - 1 + gap if alone else 0)
+    segments = [(0, levels), (after, None)] if levels else [(after, None)]
+    count = after
     for supplies in (False, True):
-        start = max(count, levels) if supplies else first
-        ends = []
+        if supplies:
+            segments = [(count, None)]
+        ends = [[] for _ in segments]
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
             if net in placed or (net in SUPPLIES) != supplies:
                 continue
-            for index, end in enumerate(ends):
-                if low > end + 300:
-                    break
-            else:
-                index = len(ends)
-                ends.append(0)
-            ends[index] = high
-            placed[net] = start + index
-        count = max(count, start + len(ends))
+            for segment, (start, size) in enumerate(segments):
+                fits = [index for index, end in enumerate(ends[segment]) if low > end + 300]
+                if fits:
+                    index = fits[0]
+                elif size is None or len(ends[segment]) < size:
+                    index = len(ends[segment])
+                    ends[segment].append(0)
+                else:
+                    continue
+                ends[segment][index] = high
+                placed[net] = start + index
+                break
+        count = max([count] + [start + len(used) for (start, _), used in zip(segments, ends)])
     return placed, count
 
 
@@ -131,8 +137,9 @@ def folded(name, width, fingers, limit):
 
 
 class Block:
-    def __init__(self, layout, name, devices, fold=None):
+    def __init__(self, layout, name, devices, fold=None, levels=("below", "above")):
         self.fold = fold or {}
+        self.levels = levels
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.devices = devices
@@ -216,7 +223,7 @@ class Block:
 
         # Tracks over each row come first, as high as the row's gate contacts allow, so that a source
         # or drain reaches its track through its own strip. Further tracks lie beyond the row.
-        levels = {channel: max(0, (height + 125 - 145 - LEVEL_START) // TRACK_PITCH + 1)
+        levels = {channel: max(0, (height + 125 - 145 - LEVEL_START) // TRACK_PITCH + 1) if channel in self.levels else 0
                   for channel, height in (("below", n_height), ("above", p_height))}
         levels["middle"] = 0
 
@@ -396,13 +403,13 @@ class Block:
                 self.box(PSD, box.left - 180, flip["p"](box.top) - 300, box.right + 180, flip["p"](box.bottom) + 300)
 
 
-def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None):
+def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None, levels=("below", "above")):
     ports, devices = read_schematic(cell)
     placed = [name for column in columns for name in column[:2] if name not in (None, "tap")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{cell}: placed {' '.join(placed)}, not placed {' '.join(sorted(missing))}")
-    block = Block(layout, cell, devices, fold)
+    block = Block(layout, cell, devices, fold, levels)
     block.place(columns, mirrored)
     block.route(ports, isolated, gap=gap)
     return block.cell
@@ -641,11 +648,12 @@ def main():
     cells["sense_amp"] = draw(layout, "sense_amp", [
         ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
-        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None), ("XPX3", "XNX3"),
-        ("XPX4", None), ("XPX5", None), ("XPW1", "XNW1", 500), ("XPW3", "XNW2"), ("XPW2", "XNW3"),
-        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap"),
-        ("XPG3", "XNG3"), ("XPG1", "XNG1"), ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("tap", "tap")],
-        isolated=("S", "SB"), gap=1, fold={"p": 1500},
+        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None),
+        ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
+        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
+        ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
+        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
+        isolated=("S", "SB"), gap=1, fold={"p": 1500}, levels=("above",),
         mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
 
     # The mirror nodes D1 and OUT carry only the tail current, so their devices sit side by side,
