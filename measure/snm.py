@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Read static noise margin from the butterfly sweep of tb/rsnm.sp."""
+"""Read static noise margin from the two half sweeps of tb/rsnm.sp."""
 
 import math
 import os
@@ -12,15 +12,20 @@ class ButterflyError(Exception):
     pass
 
 
-def read_grid(path):
-    """Grid axes and the two source currents from wrdata of v(q) v(qb) i(vq) i(vqb)."""
+def read_halves(path):
+    """Both halves as lists of (v(q), v(qb)) points, from wrdata of the two sweeps of tb/rsnm.sp.
+
+    Columns: the Q sweep with v(q) and v(qb) (the QB half), then the QB sweep with v(qb) and v(q)
+    (the Q half), each vector after its own scale column.
+    """
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise ButterflyError(f"cannot be read ({error.strerror})")
 
-    rows = []
+    q_half = []
+    qb_half = []
     for number, line in enumerate(lines, 1):
         if not line.strip():
             continue
@@ -33,26 +38,15 @@ def read_grid(path):
             raise ButterflyError(f"line {number}: not a number")
         if not all(math.isfinite(value) for value in values):
             raise ButterflyError(f"line {number}: not a finite number")
-        scales = values[0::2]
-        if max(scales) - min(scales) > 1e-9 * max(1.0, abs(scales[0])):
-            raise ButterflyError(f"line {number}: scale columns disagree")
-        rows.append((values[1], values[3], values[5], values[7]))
+        for first, second in ((0, 2), (4, 6)):
+            if abs(values[first] - values[second]) > 1e-9 * max(1.0, abs(values[first])):
+                raise ButterflyError(f"line {number}: scale columns disagree")
+        qb_half.append((values[1], values[3]))
+        q_half.append((values[7], values[5]))
 
-    q_axis = sorted({row[0] for row in rows})
-    qb_axis = sorted({row[1] for row in rows})
-    if len(q_axis) < MIN_POINTS or len(qb_axis) < MIN_POINTS:
-        raise ButterflyError(f"{len(rows)} points are too few for a butterfly")
-    if len(rows) != len(q_axis) * len(qb_axis):
-        raise ButterflyError(f"{len(rows)} points do not fill a {len(q_axis)} by {len(qb_axis)} grid")
-
-    i_q = {}
-    i_qb = {}
-    for q, qb, current_q, current_qb in rows:
-        if (q, qb) in i_q:
-            raise ButterflyError(f"point ({q:g}, {qb:g}) appears twice")
-        i_q[q, qb] = current_q
-        i_qb[q, qb] = current_qb
-    return q_axis, qb_axis, i_q, i_qb
+    if len(q_half) < MIN_POINTS:
+        raise ButterflyError(f"{len(q_half)} points are too few for a butterfly")
+    return q_half, qb_half
 
 
 def sign_changes(samples):
@@ -73,23 +67,6 @@ def sign_changes(samples):
         previous = (position, value)
         zeros = []
     return crossings
-
-
-def zero_crossing(axis, currents, what):
-    crossings = sign_changes(zip(axis, currents))
-    if len(crossings) != 1:
-        raise ButterflyError(f"{what}: {len(crossings)} zero crossings, expected 1")
-    return crossings[0]
-
-
-def transfer_curves(q_axis, qb_axis, i_q, i_qb):
-    """Both halves as lists of (v(q), v(qb)) points."""
-    # each source carries only its own half's current, so that half rests where it carries none
-    q_half = [(zero_crossing(q_axis, [i_q[q, qb] for q in q_axis], f"Q half at QB = {qb:g} V"), qb)
-              for qb in qb_axis]
-    qb_half = [(q, zero_crossing(qb_axis, [i_qb[q, qb] for qb in qb_axis], f"QB half at Q = {q:g} V"))
-               for q in q_axis]
-    return q_half, qb_half
 
 
 def rotate(curve, what):
@@ -157,7 +134,7 @@ def main(argv=None):
         return 2
 
     try:
-        sides = lobe_sides(*transfer_curves(*read_grid(path)))
+        sides = lobe_sides(*read_halves(path))
     except ButterflyError as error:
         print(f"snm.py: {path}: {error}", file=sys.stderr)
         return 1

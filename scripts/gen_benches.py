@@ -13,8 +13,9 @@ SOURCE_EDGE_NS = 0.1
 RESET_END_NS = 5.0
 MAX_STEP_PS = 1000
 
-# the checkers judge bits alone; the read and standby figures stay within 0.5% of a 200 ps, reltol 1e-4 run
-RELTOL = {"checker64": 5e-3, "checker16": 5e-3, "read": 1e-3, "standby": 1e-3}
+# The checkers judge bits alone, and the read figures stay within 0.5% of a 200 ps, reltol 1e-4 run.
+# The standby figures come from a quiet window, where 5e-3 moves VSSA and the leakage by under 0.3%.
+RELTOL = {"checker64": 5e-3, "checker16": 5e-3, "read": 1e-3, "standby": 5e-3}
 WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat"}
 
 TITLE = {
@@ -154,7 +155,10 @@ def deck(name):
     out.append("* cell and output latch states of the standby state that every bench starts in")
     out += initial_conditions(name)
     out.append("")
-    out.append(f".option method=trap klu reltol={RELTOL[name]:g}")
+    # The operating point goes straight to gmin stepping, because the plain Newton attempt never
+    # converges here and each of its 100 iterations costs about three transient ones: with the .ic
+    # lines ngspice clears a matrix row for every held node on each iteration.
+    out.append(f".option method=trap klu reltol={RELTOL[name]:g} noopiter")
     out.append(".control")
     out.append("set num_threads=1")
     out.append("save " + " ".join(probes(name)))

@@ -15,8 +15,9 @@ def run(path, capsys):
     return code, capsys.readouterr().out
 
 
-# Piecewise-linear halves on a 50 mV grid at 1.2 V. The QB half falls from 0.5 V to 0.6 V of Q and
-# the Q half from 0.55 V to 0.65 V of QB, which leaves squares of 6.55/13 V and 7.2/13 V.
+# Piecewise-linear halves on a 50 mV grid at 1.2 V, written by tests/make_snm_cases.py. The QB half
+# falls from 0.5 V to 0.6 V of Q and the Q half from 0.55 V to 0.65 V of QB, which leaves squares of
+# 6.55/13 V and 7.2/13 V.
 def test_known_square(capsys):
     code, out = run(CASES / "snm_pwl.dat", capsys)
     assert code == 0
@@ -24,8 +25,8 @@ def test_known_square(capsys):
 
 
 def test_smaller_lobe_in_either_order(capsys):
-    first = snm.lobe_sides(*snm.transfer_curves(*snm.read_grid(CASES / "snm_pwl.dat")))
-    second = snm.lobe_sides(*snm.transfer_curves(*snm.read_grid(CASES / "snm_pwl_swapped.dat")))
+    first = snm.lobe_sides(*snm.read_halves(CASES / "snm_pwl.dat"))
+    second = snm.lobe_sides(*snm.read_halves(CASES / "snm_pwl_swapped.dat"))
     assert first == pytest.approx([6.55 / 13, 7.2 / 13], abs=1e-6)
     assert second == pytest.approx([7.2 / 13, 6.55 / 13], abs=1e-6)
     code, out = run(CASES / "snm_pwl_swapped.dat", capsys)
@@ -42,7 +43,7 @@ def test_reads_the_run_folder(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["snm_monostable.dat", "snm_short.dat", "snm_incomplete.dat",
-                                  "snm_garbled.dat", "no_such_file.dat"])
+                                  "snm_garbled.dat", "snm_scales.dat", "no_such_file.dat"])
 def test_bad_input_gives_no_figure(name, capsys):
     code, out = run(CASES / name, capsys)
     assert code != 0
