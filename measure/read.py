@@ -68,6 +68,12 @@ def measure(waves, sequence, vdd):
         else:
             figures.append(("wake_vssa_mv", value_at(time, waves["v(xdut.vssa)"], wordline) * 1e3))
 
+    # the preset words held through the standby that opens the bench, read before any write to them
+    preset = patterns.PRESET_WORDS["read"]
+    written = set()
+    retained_words = set()
+    retained_bits = 0
+
     previous_q = None
     for cycle, access in enumerate(sequence[:-1]):
         start, end = edges[cycle], edges[cycle + 1]
@@ -75,6 +81,7 @@ def measure(waves, sequence, vdd):
         q_now = [q_level(waves, bit, sample, vdd) for bit in range(patterns.BITS)]
 
         if access.op == "write":
+            written.add(access.address)
             # Q must hold through a write
             moved = any(len([t for t in crossings(time, waves[f"v(q{bit})"], half, d) if start <= t < end])
                         for bit in range(patterns.BITS) for d in (1, -1))
@@ -84,6 +91,9 @@ def measure(waves, sequence, vdd):
             expected = [(access.data >> bit) & 1 for bit in range(patterns.BITS)]
             if q_now != expected:
                 errors.append(f"cycle {cycle}: read {q_now} from address {access.address}, expected {expected}")
+            if access.address in preset and access.address not in written:
+                retained_words.add(access.address)
+                retained_bits += sum(1 for got, want in zip(q_now, expected) if got == want)
 
             sae = first_after(crossings(time, waves["v(xdut.sae)"], half, +1), start, end)
             if sae is None:
@@ -143,6 +153,11 @@ def measure(waves, sequence, vdd):
 
         if access.op == "read":
             previous_q = q_now
+    missing = sorted(set(preset) - retained_words)
+    if missing:
+        errors.append(f"preset words {missing} are not read before they are written")
+    else:
+        figures.append(("retention_bits", retained_bits))
     return figures, errors
 
 

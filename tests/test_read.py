@@ -34,6 +34,21 @@ def test_clock_to_q_takes_the_last_bit_in_either_order(tmp_path, capsys):
     assert early_low["tcq_ns"] == pytest.approx([2.3] * 6, abs=0.03)
 
 
+def test_retention_counts_both_preset_words(tmp_path, capsys):
+    code, figures = run(tmp_path, capsys)
+    assert code == 0
+    assert figures["retention_bits"] == [2 * patterns.BITS]
+
+
+def test_preset_word_written_first_fails():
+    sequence = patterns.read_sequence()
+    sequence.insert(1, patterns.Access("write", patterns.READ_WORD_B, 0x5))
+    waves = synthetic.read_waves(sequence, VDD)
+    figures, errors = read.measure(waves, sequence, VDD)
+    assert any("not read before they are written" in error for error in errors)
+    assert "retention_bits" not in dict(figures)
+
+
 def test_known_split(tmp_path, capsys):
     code, figures = run(tmp_path, capsys, split=0.15)
     assert code == 0
