@@ -10,8 +10,8 @@ XN2 OUT VREF CS VSS sg13_lv_nmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps
 XP1 D1 D1 VDD VDD sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 XP2 OUT D1 VDD VDD sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 
-* tail, on while RDEN is high and STOP low, its 0.6 um channel setting about 63 uA at tt
-XT1 CS RDEN TX VSS sg13_lv_nmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* tail, on while RDEN is high and STOP low, its 1.2 um channel setting about 40 uA at tt
+XT1 CS RDEN TX VSS sg13_lv_nmos w=0.5u l=1.2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XT2 TX STOPB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * Both mirror nodes are pulled high whenever the tail is off, so OUT reads not crossed with

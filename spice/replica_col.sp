@@ -6,9 +6,9 @@
 * pull-down. The other side is an array cell's: XN2, XP2 and XA2 share the node QB, which XP2 holds
 * high, so the dummy cell is drawn on an array cell's footprint and leaks as one does. The
 * pull-downs return to VSSA, as the array's do, so RBL tracks a late wake-up, and every NMOS body is
-* on VSS. Cells 0 to 6 have their wordline on RWL and the others on VSS, so k = 7. With k = 4 the
-* extracted RBL, 17.8 fF of wire, fell too slowly for clock to Q at ss. To change k, move the gate
-* pins of XA1_n and XA2_n between RWL and VSS.
+* on VSS. Cells 0 to 3 have their wordline on RWL and the others on VSS, so k = 4. With k = 7 and
+* k = 5 the split at ss and 85 C fell to 79 and 91 mV once RWL carried a real row's load. To change k,
+* move the gate pins of XA1_n and XA2_n between RWL and VSS.
 XN1_0 Q0 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN2_0 QB0 Q0 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XP1_0 Q0 VDD VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -41,22 +41,22 @@ XN1_4 Q4 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 XN2_4 QB4 Q4 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XP1_4 Q4 VDD VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XP2_4 QB4 Q4 VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA1_4 RBL RWL Q4 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA2_4 VDD RWL QB4 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA1_4 RBL VSS Q4 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA2_4 VDD VSS QB4 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 XN1_5 Q5 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN2_5 QB5 Q5 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XP1_5 Q5 VDD VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XP2_5 QB5 Q5 VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA1_5 RBL RWL Q5 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA2_5 VDD RWL QB5 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA1_5 RBL VSS Q5 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA2_5 VDD VSS QB5 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 XN1_6 Q6 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN2_6 QB6 Q6 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XP1_6 Q6 VDD VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XP2_6 QB6 Q6 VDD VDD sg13_lv_pmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA1_6 RBL RWL Q6 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XA2_6 VDD RWL QB6 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA1_6 RBL VSS Q6 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XA2_6 VDD VSS QB6 VSS sg13_lv_nmos w=0.15u l=2.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 XN1_7 Q7 VDD VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XN2_7 QB7 Q7 VSSA VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
