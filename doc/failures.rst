@@ -303,3 +303,17 @@ not kept. Each box tie's rounded outline is now built directly, with the same ar
 whole run takes 9 s. KLayout's rounded_corners was faster still but gave 121 um2 too much area, so it
 would pass points beyond 20 um, and it was not used. One early test also expected a Metal1 violation
 from a case with a single line and no neighbour. The test was wrong and now expects none.
+
+Faster read path and extracted core together miss the split floor
+-----------------------------------------------------------------
+
+Three changes for the stretch clock to Q were worked out on the schematic with the estimated wire loads, apart from
+the drawn core. The first gave RWL's dummy load a real row's bias, where every one of its access gates had been
+inverted and RWL had carried about 1.7 times a wordline's gate charge. The other two widened the sense amplifier's
+output stage and shortened the comparator tail to 0.6 um. Together they brought clock to Q at ss and 85 C from
+4.03 to 3.25 ns and the smallest split to 109.4 mV. Separately, the drawn core in the macro was tuned to k = 7
+dummy cells on RWL against the old RWL load. With both in the macro and the core extracted, the read testbench
+split 79.5 mV at ss and 85 C and 77.8 mV at sf and 85 C, and with k = 5 it split 91.3, 90.5 and 93.4 mV at ss
+and 85 C, sf and 85 C and ss and -40 C (signoff sim, one run each). Both miss the 100 mV floor, because the
+faster RWL fires the replica earlier against the bitlines. None of these changes is in the macro yet. k = 4 with
+the 1.2 um tail is the next case to run.
