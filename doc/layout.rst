@@ -14,22 +14,30 @@ The picture is written by scripts/core_picture.py from the GDS of `make layout`.
 Cell style
 ----------
 
-Every cell is two rows of the kit's PCells from SG13_dev, NMOS below and PMOS above, with the PMOS
-row mirrored so that both rows face a shared gate channel. A column holds at most one device of each
-row, and a CMOS pair in one column has its gates in line. Sources and drains leave the NMOS row
-downwards and the PMOS row upwards, each on Metal1, to horizontal Metal2 tracks. Gates get a poly
-contact beyond the row and a Metal1 stub to a track in the channel between the rows. A net present
-in more than one channel is joined by one vertical Metal3 link. Tracks are shared by nets whose
-spans leave Metal2 space between them. Substrate and well taps are placed as columns at most 20 um
-apart, and every port is labelled on Metal2 (Metal3 in replica_col) in the top cell.
+The precharge, the sense amplifier, the comparator and the replica column's periphery are two rows of
+the kit's PCells from SG13_dev, NMOS below and PMOS above, with the PMOS row mirrored so that both rows
+face a shared gate channel. A column holds at most one device of each row. A CMOS pair in one column
+has its gates in line, unless the column moves its NMOS gate aside by a set distance, which lets two
+devices of different gate nets share a column. Gates get a poly contact beyond the row and a Metal1
+stub to a horizontal Metal2 track in the channel between the rows. Sources and drains reach horizontal
+Metal2 tracks laid over their own row, through a via on their contact strip, which is lengthened on
+Metal1 where the track lies beyond the device. Tracks that do not fit over the row, the supplies and
+the isolated nets lie beyond it. A net present in more than one channel is joined by one vertical
+Metal3 link. Tracks are shared by nets whose spans leave Metal2 space between them. Substrate and well
+taps are placed as columns at most 20 um apart, and every port is labelled on metal in the top cell.
 
 A net whose Metal3 link joins its drains to its gate track has the link placed among its drains, so
-the tracks below and above the rows stay short and only the gate track runs to the loads. An isolated
-net is put on the first tracks of each channel, with an empty track between two isolated nets and a
-set number of empty tracks before the other nets (three in the sense amplifier, one in the dummy cell).
+the tracks over the rows stay short and only the gate track runs to the loads. An isolated net is put
+on the first tracks beyond its row and on the first tracks of the gate channel, with an empty track
+between two isolated nets and a set number of empty tracks before the other nets (one in the sense
+amplifier and in the replica's periphery). A PMOS wider than the row's limit (1.5 um in the sense
+amplifier) is drawn as parallel fingers, which LVS merges back into the schematic's device.
 
 The script stops with an error when two gate stubs of different nets face each other across the
 channel, when a device is left unplaced, or when a row holds two body nets.
+
+The dummy cell of the replica column is drawn apart from this style, in plain shapes, as described
+below.
 
 Sense amplifier
 ---------------
@@ -38,47 +46,73 @@ Each latch device is split into two equal halves, placed A B B A in common centr
 NMOS pair (XN1, XN2) and the PMOS pair (XP1, XP2). The schematic shows the same halves (XN1A,
 XN1B and so on, 1.25 um and 0.75 um each), so that LVS and the mismatch runs see the devices that
 are drawn. The tail is split the same way (XNTA, XNTB, 2 um each), one half each side of the pairs.
-Every device right of the centre is mirrored. S and SB are isolated with three empty tracks before
-the other nets, and their tracks in each channel span the same length, because the latch is
-sensitive to any difference between the two nodes. The extracted wiring is 11.9 fF on S and 12.2 fF
-on SB, and 1.2 fF on each of DL and DLB.
+Every device right of the centre is mirrored. S and SB are isolated with one empty track before the
+other nets, and their tracks in each channel span the same length, because the latch is sensitive to
+any difference between the two nodes. Tracks lie over the PMOS row only. Tracks over the NMOS row
+put TAIL and the detector nets over the latch pairs and gave a systematic offset of 34 mV in the
+sa_offset testbench without mismatch, against -2.6 mV with the NMOS row's tracks below it. The
+extracted wiring is 11.3 fF on S, 12.4 fF on SB, 9.4 fF on SAE and 0.6 fF on each of DL and DLB.
 
-The offsets of the 30 mismatch samples of the sa_offset testbench at tt, with the extracted cell in
-the macro, have a mean of 7.1 mV and a sigma of 6.5 mV. A column order with both decision detectors
-next to the output stage cut the wiring to 97.6 fF, but moved the mean to 27.7 mV, through uneven
-coupling of TAIL and SAE onto S and SB, and was dropped.
+Two column orders that moved the set inverter or the precharge and SAE logic to the other side of the
+latch read no 1 in the cell's own resolve testbench, because SET or SAEB and SAED grew long enough to
+delay the output latch past its write. The set inverter sits beside the right detector, and the
+output latch's two write devices share one column with their gates moved apart.
+
+Comparator
+----------
+
+The mirror nodes D1 and OUT carry only the tail current, so a femtofarad on OUT costs about 40 ps of
+firing delay at ss and one on D1 about 20 ps, in the cmp testbench. Their devices are placed side by
+side, each input device in one column with its mirror load, gates moved apart, and the pull-ups on
+RDEN and STOPB next to them. The arming gates sit at the far end, since ARM and ARMN settle before
+RBL falls. Devices of 3 um and more are drawn as fingers of at most 2.5 um, and their ng in the
+schematic says so.
 
 Replica column
 --------------
 
-One dummy cell is drawn and placed 16 times as a column. Its pull-downs return to VSSA and every
-NMOS body is on VSS. The column's nets run on Metal3 spines beside the cells, RBL nearest and kept
-apart from the others. RWL and VSS are the next two spines, so the wordline track of every cell,
-which reaches one or the other, stays short. RBL is isolated inside the dummy cell, where it is a short stub from the access device
-to its spine. The via of each cell's wordline goes to RWL for cells 0 to 3 and to VSS for the others.
-The bitline precharge and the column's loads (the column mux, the data line and one side of the sense
-amplifier) are one block below the cells, with RBL's devices nearest the spines. The bitline and
-data line carry no estimated wire capacitance, since extraction gives it.
+The dummy cell is drawn once, in plain shapes, on the footprint that an array cell of the same devices
+needs under the kit's logic rules, and placed 16 times as a column at a 4.02 um pitch. It holds four
+vertical diffusion strips 3.19 um wide in all. Each outer strip carries the access device, 2.5 um long,
+above the pull-down, sharing the storage node's diffusion. The two pull-ups, 3 um long, are in the
+middle strips inside an NWell that runs the length of the column. Each pull-down gate continues as a
+poly arm to the pull-up of its side, and the gates are contacted on poly flags beside the channels.
+RBL runs on Metal2 over the right strip and its VDD partner over the left one. The wordline crosses
+the cell on Metal1 to two Metal2 spines beside the column, RWL and VSS, and a via per cell picks one:
+RWL for cells 0 to 6 (k = 7) and VSS for the others. VSSA is a Metal3 strap per cell to a spine on the
+left, so that no strap crosses RBL. A row of taps, a substrate tie under the RBL side and a well tie,
+lies below the first cell, after the eighth and above the last, so no device is more than four cells
+from a tie.
 
-The dummy cell is 23.3 um by 7.9 um, far larger than an array cell of the same devices would be,
-because every device sits in the two rows of this cell style and the tracks run out to the spines.
-Its RBL wire is 19.1 fF for the column (31.7 fF on the previous drawing) and RWL's is 10.9 fF.
+The other side of the dummy cell is an array cell's: XN2, XP2 and XA2 share the node QB, which XP2
+holds high. The gates of XN1 and XP1 are tied to VDD, so Q is held low.
+
+The bitline precharge and the column's loads (the column mux, the data line and one side of the sense
+amplifier) are one block below and left of the column, in the two-row style, with RBL's devices
+nearest the column. RBL, VDD and VSS drop to its top tracks on Metal3. RSN, the copy of the sense
+node, is isolated there, because its coupling to PCH_N lifted RBL by over 20 mV above VDD when the
+precharge ended (hold at 21.5 to 25.5 mV). The bitline and data line carry no estimated wire
+capacitance, since extraction gives it.
+
+The extracted RBL carries 16.8 fF and RWL 15.1 fF. The dummy cell was 23.3 um by 7.9 um before, but
+RBL's wire hardly changed with it (19.1 fF then), because most of a bitline's wire is its Metal2 line
+and the periphery, not the cell's width.
 
 Array wire loads
 ----------------
 
-The array is not drawn, and its bitline and wordline capacitance per cell is still the estimate from
-the metal geometry in scripts/gen_netlists.py (0.3 fF of bitline and 0.28 fF of wordline a cell). A
-script that took both from the replica column's extraction was tried on a separate line of work and is
-not in the macro. It summed every capacitor with one end on RBL over the 16 cells and on RWL over the
-four cells on RWL, which gave 1.19 fF of bitline and 2.74 fF of wordline a cell. Both err high against
-an array cell, because the dummy cell is several times wider and RBL also carries the column's
-precharge and load wiring. With those loads the schematic macro's split fell to 101.9 mV at sf and
-85 C. The per-cell figures wait for a dummy cell of an array cell's size, and signoff/pending lists
-them.
-
-Devices of 3 um and more in rep_cmp are drawn as fingers of at most 2.5 um, and their ng in the
-schematic says so.
+scripts/wire_loads.py takes the array's bitline and wordline capacitance per cell from the replica
+column's extraction, build/extracted/replica_col.spice after `signoff extract
+signoff/replica_col.toml`, and writes spice/wire_loads.txt, which scripts/gen_netlists.py reads. The
+bitline figure is every capacitor with one end on RBL, over 16 cells. The wordline figure is every
+capacitor with one end on RWL, over the cells whose access gates are on RWL, counted from the
+extraction. Both err high against an array cell: RBL also carries the periphery's wire and RWL its
+spine. The figures are 1.052 fF of bitline and 2.161 fF of wordline a cell (the estimate from the
+metal geometry was 0.3 and 0.28). About 0.8 fF of the wordline figure is the access devices' poly
+beyond their channels. Each bitline gets 16 cells' worth and each wordline 16. RWL gets the wire of
+the 16 - k cells of a wordline that it does not reach, as rowdec hangs their gates on it, since the
+wire of its own k cells is extracted. `make check-generated` extracts the replica column again and
+compares both files.
 
 Results
 -------
@@ -86,8 +120,7 @@ Results
 Each cell has a configuration of kind analog, signoff/CELL.toml, with tt, ss (1.08 V, -40 C, wcs) and
 ff (1.32 V, 85 C, bcs) and one short testbench on the cell alone. Figures are from the extracted
 netlist, and every configuration ends in SIGNOFF PASS with zero DRC errors and an LVS match. The
-replica column grew in area because the isolated RBL track adds height to each dummy cell, and
-rep_cmp grew by one track, while the wiring that switches in a read fell.
+previous drawing's area and wiring are given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -95,50 +128,56 @@ rep_cmp grew by one track, while the wiring that switches in a read fell.
    * - Cell
      - Area (um2)
      - Wiring (fF)
+     - Before (um2, fF)
      - Row
      - tt
      - ss
      - ff
    * - precharge
-     - 20.1
-     - 2.8
+     - 14.8
+     - 2.4
+     - 20.1, 2.8
      - restore_ns, 1.0 or less
      - 0.40
-     - 0.58
-     - 0.30
+     - 0.57
+     - 0.29
    * - sense_amp
-     - 892
-     - 113
+     - 621
+     - 81.2
+     - 892, 113
      - resolve_ok, 30 mV either sign
      - 1
      - 1
      - 1
    * - rep_cmp
-     - 589
-     - 77.2
+     - 359
+     - 56.6
+     - 589, 77.2
      - fire_ns, 0 to 1.0
-     - 0.73
-     - 0.93
-     - 0.67
+     - 0.61
+     - 0.76
+     - 0.56
    * - replica_col
-     - 4853
-     - 306
+     - 2219
+     - 104
+     - 4853, 306
      - fall_ns, 1.5 or less
-     - 0.73
-     - 0.83
-     - 0.70
+     - 0.49
+     - 0.57
+     - 0.46
    * - replica_col
+     -
      -
      -
      - droop_mv, 20 or less
-     - 8.8
-     - 7.8
-     - 9.0
+     - 12.3
+     - 11.0
+     - 12.7
 
 A planted fault in signoff/precharge.toml leaves out the gate contacts, and lvs catches it.
 
 The project's own layout rule measurement (the rules testbench of the macro configuration) finds no
-LU.b violation, 16.0 um at most from any N+ active to its substrate tie, and no wide-line spacing
+LU.b violation, 16.3 um at most from any N+ active to its substrate tie, and no wide-line spacing
 violation on any metal.
 
 Core in the macro
