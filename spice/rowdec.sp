@@ -247,8 +247,10 @@ XNRW7 RWL RWLC VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2
 XRWLD0 VSS RWL VSS VSS sg13_lv_nmos w=1.8u l=2.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 XRWLD1 VDD RWL VDD VSS sg13_lv_nmos w=1.8u l=2.5u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 
-* dummy wordline: a row's NAND3, line driver, row gate and driver on EN alone, with a wordline's gate
-* load, so that it falls no earlier than any real wordline at the end of an access
+* Dummy wordline: a row's NAND3, line driver, row gate and driver on EN alone. Its last stage is a third
+* of a wordline's driver into a little more than a third of a wordline's load (16 inverted access gates,
+* 6 um2, and 34 fF of wire), so it falls no earlier than any real wordline at the end of an access.
+* A whole wordline's driver into 32 inverted gates cost 0.15 pJ of every read's energy.
 XPWD1 WDA EN VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XPWD2 WDA VDD VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XPWD3 WDA VDD VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
@@ -261,9 +263,9 @@ XPWD5 WDC WDB VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1
 XPWD6 WDC VDD VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 XNWD5 WDC WDB NWD5 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XNWD6 NWD5 VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XPWD7 WLD WDC VDD VDD sg13_lv_pmos w=3u l=0.2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XNWD7 WLD WDC VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
-XWDL VSS WLD VSS VSS sg13_lv_nmos w=4.8u l=2.5u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u
+XPWD7 WLD WDC VDD VDD sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XNWD7 WLD WDC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XWDL VSS WLD VSS VSS sg13_lv_nmos w=1.2u l=2.5u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * precharge control: PCH_N low only while PRE_N, the dummy wordline (so WLENI too) and STOP are all low
 XPP1 PP1 PRE_N VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
