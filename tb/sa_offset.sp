@@ -58,7 +58,7 @@ while trial < 12
   let vminus = vcm - vdiff / 2
   alter vdl dc = $&vplus
   alter vdlb dc = $&vminus
-  tran 5p 4.5n 0 20p
+  tran 5p 6.5n 0 20p
   let vq = v(q)[length(v(q)) - 1]
   echo $&vdiff $&vq $&supply >> sa_trials.txt
   if trial > 1
