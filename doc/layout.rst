@@ -79,7 +79,7 @@ middle strips inside an NWell that runs the length of the column. Each pull-down
 poly arm to the pull-up of its side, and the gates are contacted on poly flags beside the channels.
 RBL runs on Metal2 over the right strip and its VDD partner over the left one. The wordline crosses
 the cell on Metal1 to two Metal2 spines beside the column, RWL and VSS, and a via per cell picks one:
-RWL for cells 0 to 6 (k = 7) and VSS for the others. VSSA is a Metal3 strap per cell to a spine on the
+RWL for cells 0 to 3 (k = 4) and VSS for the others. VSSA is a Metal3 strap per cell to a spine on the
 left, so that no strap crosses RBL. A row of taps, a substrate tie under the RBL side and a well tie,
 lies below the first cell, after the eighth and above the last, so no device is more than four cells
 from a tie.
