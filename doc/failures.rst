@@ -315,5 +315,43 @@ output stage and shortened the comparator tail to 0.6 um. Together they brought 
 dummy cells on RWL against the old RWL load. With both in the macro and the core extracted, the read testbench
 split 79.5 mV at ss and 85 C and 77.8 mV at sf and 85 C, and with k = 5 it split 91.3, 90.5 and 93.4 mV at ss
 and 85 C, sf and 85 C and ss and -40 C (signoff sim, one run each). Both miss the 100 mV floor, because the
-faster RWL fires the replica earlier against the bitlines. None of these changes is in the macro yet. k = 4 with
-the 1.2 um tail is the next case to run.
+faster RWL fires the replica earlier against the bitlines. The comparator tail went back to 1.2 um and k to
+4, and the read testbench then split at least 111.8 mV at ss and 85 C, 110.4 mV at sf and 85 C, 113.5 mV at ss
+and -40 C and 141.3 mV at ff and -40 C, with clock to Q at most 4.38 ns, at ss and 85 C (one ``signoff sim``
+each, core extracted).
+
+Offset trials unsettled at ss with the extracted sense amplifier
+----------------------------------------------------------------
+
+With the drawn sense amplifier extracted, 8 of the 30 sa_offset samples at ss gave no figure, because
+their last trials, within 0.5 mV of the trip point, left Q at 0.75 V of 1.08 V when the run ended 2 ns
+after SAE. Near its trip point the extracted latch takes longer to resolve than the schematic one, and
+its output stage is slower. The trials now run 4 ns past SAE, and all 30 samples at ss resolve, with a
+sigma of 6.57 mV (``signoff sim`` at ss).
+
+Checkers read the wrong word with the extracted core
+----------------------------------------------------
+
+With the drawn core extracted, checker64 at tt read 70 of 256 bits right, while checker16 at ss and the
+read testbench at every corner run read every bit. In a copy of checker16 at tt that saved the sense
+amplifier's nodes, the data lines had split by 110 mV the right way when SAE rose, but the simulator
+took one 240 ps step across the rise of SAE and the latch came out on the wrong side. The checkers ran
+at reltol 5e-3, where nothing limits the step there. At 1e-3 the steps across SAE's rise were 45 to
+49 ps and every read of the copy came out right, at 1.7 times the CPU time. At 2e-3 they were 93 to
+131 ps, the reads came out right, and the copy took 1.18 times as long. Setting chgtol to 1e-15 gave the
+same reads at the same cost as 1e-3, a change of reltol from 5e-3 to 1e-3 between the write and read
+phases of one run through ``stop`` and ``resume`` did not take effect, and forced time points every 40
+ps around each sense cost as much as 1e-3. Both checkers now run at 2e-3.
+
+Read energy over its limit with the extracted core
+--------------------------------------------------
+
+With the core extracted the read energy at tt rose from 2.06 to 2.59 to 2.70 pJ. A copy of the read
+testbench with each block on its own supply put the rise in the sense amplifiers (0.43 to 0.68 pJ for
+the four), the comparator (0.44 to 0.54 pJ, most of it SAE), the data line precharges and the bitline
+precharges, in each case the wiring of the drawn cells. The row decoder drew 0.79 pJ, of which the
+dummy wordline, driven like a real row into 32 inverted access gates, took about 0.15 pJ. The dummy
+wordline now has a third of a row's driver and a third of a row's load, wire included, and the read
+energy at tt fell to 2.44 to 2.56 pJ (``signoff sim``). precharge_order at ff fell from 0.41 to 0.17 ns
+with it.
+

@@ -13,9 +13,11 @@ SOURCE_EDGE_NS = 0.1
 RESET_END_NS = 5.0
 MAX_STEP_PS = 1000
 
-# The checkers judge bits alone, and the read figures stay within 0.5% of a 200 ps, reltol 1e-4 run.
-# The standby figures come from a quiet window, where 5e-3 moves VSSA and the leakage by under 0.3%.
-RELTOL = {"checker64": 5e-3, "checker16": 5e-3, "read": 1e-3, "standby": 5e-3}
+# The read figures stay within 0.5% of a 200 ps, reltol 1e-4 run. At 5e-3 the checkers stepped 240 ps
+# across the rise of SAE with the extracted sense amplifier, and its latch settled the wrong way. At
+# 2e-3 those steps are 90 to 130 ps at tt and the reads come out right. The standby figures come from a
+# quiet window, where 5e-3 moves VSSA and the leakage by under 0.3%.
+RELTOL = {"checker64": 2e-3, "checker16": 2e-3, "read": 1e-3, "standby": 5e-3}
 WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat"}
 
 TITLE = {

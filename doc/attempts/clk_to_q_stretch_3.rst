@@ -161,6 +161,21 @@ attempts, against 149.7 mV on the estimated loads. The three attempts took the s
 100 mV. That run was not made. The split must be checked there before the extracted core enters the
 macro, and the tail or k given back if it misses.
 
+Given back with the extracted core
+----------------------------------
+
+The split was then checked with the drawn core extracted in the macro and the array's wire loads taken
+from the replica column's extraction. With this tail and k = 7 the read testbench split 79.5 mV at ss and 85 C and
+77.8 mV at sf and 85 C, and with k = 5 it split 91.3, 90.5 and 93.4 mV at ss and 85 C, sf and 85 C and ss
+and -40 C. The tail went back to 1.2 um and k to 4. The read testbench then split at least 111.8 mV at ss
+and 85 C, 110.4 mV at sf and 85 C, 113.5 mV at ss and -40 C and 141.3 mV at ff and -40 C, with a clock to
+Q of 4.38 ns at ss and 85 C. Each figure is from one ``signoff sim`` of the read testbench with the core
+extracted. So this attempt is not in the macro, and the extracted clock to Q at ss and 85 C stands
+1.38 ns above the stretch row. Of the 1.14 ns added at that corner, 0.38 ns lies between the RBL crossing
+and SAE, with the tail back at 1.2 um, 0.37 ns in the RBL discharge, where the extracted column adds 16.9 fF of
+wire, and 0.30 ns between SAE and Q, where the drawn sense amplifier's wiring slows the latch and
+its output stage.
+
 The remaining distance
 ----------------------
 
