@@ -46,17 +46,93 @@ Each latch device is split into two equal halves, placed A B B A in common centr
 NMOS pair (XN1, XN2) and the PMOS pair (XP1, XP2). The schematic shows the same halves (XN1A,
 XN1B and so on, 1.25 um and 0.75 um each), so that LVS and the mismatch runs see the devices that
 are drawn. The tail is split the same way (XNTA, XNTB, 2 um each), one half each side of the pairs.
-Every device right of the centre is mirrored. S and SB are isolated with one empty track before the
-other nets, and their tracks in each channel span the same length, because the latch is sensitive to
-any difference between the two nodes. Tracks lie over the PMOS row only. Tracks over the NMOS row
-put TAIL and the detector nets over the latch pairs and gave a systematic offset of 34 mV in the
-sa_offset testbench without mismatch, against -2.6 mV with the NMOS row's tracks below it. The
-extracted wiring is 11.3 fF on S, 12.4 fF on SB, 9.4 fF on SAE and 0.6 fF on each of DL and DLB.
+Every device right of the centre is mirrored. Each detector has its precharge device (XPX4, XPX5)
+beside it, and the tail's precharge (XPP4) closes the latch on the right. The logic follows a tap in
+signal order: the SAE inverter, the PREN driver and its gate, the SAED inverter, the set inverter, the
+output latch, its keeper and the Q driver.
+
+S and SB are isolated with an empty track between them and one before the other nets. Each keeps
+its own span in each channel, lengthened about its middle to the longer of the two, so both tracks
+are equally long. A track that stays 1 um clear of both spans may use their rows. Tracks over the
+NMOS row are used only under the same 1 um clearance, so TAIL and the detector nets stay below the
+row. Tracks over the NMOS row across the latch put TAIL and the detector nets over the latch pairs
+and gave a systematic offset of 34 mV in the sa_offset testbench without mismatch.
+
+Two tracks side by side at the 0.5 um pitch couple by 0.18 fF/um under the extraction deck's
+sidewall rule, and by 0.06 fF/um with an empty track between them. After packing, the signal
+tracks are moved among the rows open to them, and onto two more rows in the gate channel and
+one more in each row channel, to the placement with the least such coupling and stub length. Gate
+stubs are Metal1 as wide as their contact, with the via's pad at the track.
+
+The A B B A order maps S onto S under the mirror, so no symmetry of the cell maps S onto SB, and the
+two nodes are loaded by different neighbours. The order of the two isolated tracks in each channel
+sets the balance. Over the eight orders, with one row fewer above the PMOS row than now, the
+sa_offset deck run at tt without mismatch gave offsets from -21 mV to +31 mV. The drawn order puts
+S nearest the row below the NMOS row and above the PMOS row, and SB nearest the NMOS row in the
+gate channel. Without mismatch it gave +2.1 mV at tt, +1.6 mV at ss and +3.1 mV at ff. With the 30
+mismatch samples the mean is +2.0 mV at tt and +1.6 mV at ss, against -2.5 mV and -2.3 mV for the
+previous drawing. S and SB still differ by up to 0.6 fF towards single neighbours (SETN, TAIL and
+SAE), and the differences cancel only together, so the offset must be simulated again whenever
+the cell is redrawn.
 
 Two column orders that moved the set inverter or the precharge and SAE logic to the other side of the
 latch read no 1 in the cell's own resolve testbench, because SET or SAEB and SAED grew long enough to
-delay the output latch past its write. The set inverter sits beside the right detector, and the
-output latch's two write devices share one column with their gates moved apart.
+delay the output latch past its write. The output latch's two write devices share one column with
+their gates moved apart.
+
+The extracted wiring of the nets that switch in a read, against the previous drawing (coupling is
+counted on both nets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Now (fF)
+   * - S
+     - 11.3
+     - 9.1
+   * - SB
+     - 12.4
+     - 9.9
+   * - SETN
+     - 11.5
+     - 5.8
+   * - RSTN
+     - 7.7
+     - 5.2
+   * - PREN
+     - 11.2
+     - 7.1
+   * - PRE
+     - 4.9
+     - 3.1
+   * - SAE
+     - 9.4
+     - 5.0
+   * - SAEB
+     - 5.8
+     - 4.8
+   * - SAED
+     - 6.6
+     - 4.3
+   * - TAIL
+     - 6.6
+     - 5.6
+   * - SET
+     - 4.4
+     - 2.3
+   * - QB
+     - 7.2
+     - 4.8
+   * - QK
+     - 4.5
+     - 3.0
+   * - Q
+     - 2.0
+     - 1.4
+
+DL and DLB carry 0.5 fF each.
 
 Comparator
 ----------
@@ -64,9 +140,92 @@ Comparator
 The mirror nodes D1 and OUT carry only the tail current, so a femtofarad on OUT costs about 40 ps of
 firing delay at ss and one on D1 about 20 ps, in the cmp testbench. Their devices are placed side by
 side, each input device in one column with its mirror load, gates moved apart, and the pull-ups on
-RDEN and STOPB next to them. The arming gates sit at the far end, since ARM and ARMN settle before
-RBL falls. Devices of 3 um and more are drawn as fingers of at most 2.5 um, and their ng in the
-schematic says so.
+RDEN and STOPB next to them. The STOPB devices of that group (XPU3, XPU4 and XT2) are right of the
+pair, so STOPB's gate track starts there, and XT2 shares a column with XPU4. The arming gates sit
+between the two halves of the stop latch, and the STOPB loads (XPF, XPA, XPD1) follow it, because
+ARM, ARMN and STOPB switch in every read. Tracks are spread as in the sense amplifier, with one more
+row in each row channel, and gate stubs are as narrow. Devices of 3 um and more are drawn as fingers
+of at most 2.5 um, and their ng in the schematic says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Now (fF)
+   * - STOPB
+     - 15.8
+     - 10.3
+   * - ARMN
+     - 7.9
+     - 4.5
+   * - ARM
+     - 5.9
+     - 2.6
+   * - D1
+     - 5.6
+     - 3.8
+   * - OUT
+     - 3.5
+     - 3.1
+   * - CS
+     - 4.4
+     - 2.6
+   * - CROSS
+     - 2.8
+     - 2.3
+   * - STOPI
+     - 3.8
+     - 2.4
+   * - STOPA
+     - 2.9
+     - 2.2
+   * - STOPC
+     - 3.7
+     - 2.7
+   * - SAE
+     - 2.9
+     - 2.6
+   * - RDEN
+     - 4.7
+     - 3.4
+   * - WLENI
+     - 4.4
+     - 2.6
+   * - PS1
+     - 1.7
+     - 2.2
+   * - TX
+     - 0.4
+     - 1.1
+
+TX, the node between the tail devices, gained its wire when XT2 moved to the right of the pair.
+
+Read energy
+-----------
+
+The read testbench at tt, 1.2 V and 27 C, with the four drawn cells extracted, gives the figures
+below. Only the sense amplifier and the comparator differ between the two columns, and every read
+now meets the specification's 2.5 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous drawing
+     - Now
+   * - read_pj
+     - 2.444 to 2.558
+     - 2.252 to 2.364
+   * - tcq_ns
+     - 2.982 to 2.992
+     - 2.842 to 2.850
+   * - split_mv
+     - 125.6 to 139.6
+     - 131.0 to 135.6
+
+At ss and 85 C the read energy is 1.761 to 1.851 pJ (1.919 to 2.008 pJ before), the split 115.3 to
+120.0 mV (111.5 to 124.8 mV before) and clock to Q 4.12 to 4.14 ns (4.36 to 4.38 ns before).
 
 Replica column
 --------------
@@ -142,21 +301,21 @@ previous drawing's area and wiring are given for comparison.
      - 0.57
      - 0.29
    * - sense_amp
-     - 621
-     - 81.2
-     - 892, 113
+     - 638
+     - 61.0
+     - 621, 82.8
      - resolve_ok, 30 mV either sign
      - 1
      - 1
      - 1
    * - rep_cmp
-     - 359
-     - 56.6
-     - 589, 77.2
+     - 376
+     - 45.1
+     - 359, 56.6
      - fire_ns, 0 to 1.0
-     - 0.61
-     - 0.76
-     - 0.56
+     - 0.57
+     - 0.71
+     - 0.53
    * - replica_col
      - 2219
      - 104

@@ -92,37 +92,121 @@ def nm(size):
     return round(float(size.rstrip("u")) * 1000)
 
 
-def pack(spans, isolated, gap, levels=0):
+def pack(spans, isolated, gap, levels=0, clear=None, guarded=False, spread=None):
     """Give each span a track, sharing a track where spans leave Metal2 space between them.
     Signals take the levels over the row first. Isolated nets come next, beyond the row, one track
-    each with an empty track between them and gap more before the remaining signals. The supplies
-    come last, so that their stubs run outwards and no signal stub crosses them."""
+    each with an empty track between them and gap more before the remaining signals. With clear,
+    a signal may also take an isolated net's track or an empty one beside it where its span stays
+    that far from every isolated span, and guarded keeps the levels over the row that far from them too.
+    With spread, the signals are then moved between the tracks they may take, and onto spread["extra"]
+    more, to cut the coupling of long tracks side by side. The supplies come last, so that their stubs
+    run outwards and no signal stub crosses them."""
     alone = [net for net in isolated if net in spans]
     placed = {net: levels + 2 * index for index, net in enumerate(alone)}
     after = levels + (2 * len(alone) - 1 + gap if alone else 0)
-    segments = [(0, levels), (after, None)] if levels else [(after, None)]
+    keep_out = []
+    if alone and clear is not None:
+        keep_out = [(min(spans[net][0] for net in alone) - clear, max(spans[net][1] for net in alone) + clear)]
+    signals = [(0, [list(keep_out) if guarded else [] for _ in range(levels)], False)] if levels else []
+    if keep_out:
+        signals.append((levels, [list(keep_out) for _ in range(after - levels)], False))
+    signals.append((after, [], True))
     count = after
-    for supplies in (False, True):
+    for segments in (signals, [(None, [], True)]):
+        supplies = segments is not signals
         if supplies:
-            segments = [(count, None)]
-        ends = [[] for _ in segments]
+            segments[0] = (count, [], True)
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
             if net in placed or (net in SUPPLIES) != supplies:
                 continue
-            for segment, (start, size) in enumerate(segments):
-                fits = [index for index, end in enumerate(ends[segment]) if low > end + 300]
+            for start, used, grows in segments:
+                fits = [index for index, taken in enumerate(used)
+                        if all(low > end + 300 or high < begin - 300 for begin, end in taken)]
                 if fits:
                     index = fits[0]
-                elif size is None or len(ends[segment]) < size:
-                    index = len(ends[segment])
-                    ends[segment].append(0)
+                elif grows:
+                    index = len(used)
+                    used.append([])
                 else:
                     continue
-                ends[segment][index] = high
+                used[index].append((low, high))
                 placed[net] = start + index
                 break
-        count = max([count] + [start + len(used) for (start, _), used in zip(segments, ends)])
+        if spread and not supplies:
+            # what each track keeps out, the isolated tracks all of it where no signal may share them
+            keep = {start + index: [span for span in taken if span in keep_out]
+                    for start, used, grows in segments for index, taken in enumerate(used)}
+            total = max(start + len(used) for start, used, _ in segments) + spread["extra"]
+            for index in range(total):
+                if index not in keep:
+                    keep[index] = list(spans.values()) if levels <= index < after else []
+            fixed = {net: placed[net] for net in alone}
+            fixed.update({net: total for net in spans if net in SUPPLIES})
+            placed.update(spread_tracks(spans, placed, fixed, keep, spread["cost"]))
+            count = max(count, total)
+        else:
+            count = max([count] + [start + len(used) for start, used, _ in segments])
     return placed, count
+
+
+# Metal2 coupling in aF per nm of two tracks side by side, one or two pitches apart, from the
+# extraction deck's sidewall rule
+COUPLING = {1: 0.180, 2: 0.056}
+
+
+def spread_tracks(spans, placed, fixed, keep, cost):
+    """Moves and swaps of signal tracks that lower the coupling of overlapping spans one or two
+    tracks apart, plus cost(net, track) for the length of a net's stubs."""
+    moving = sorted(net for net in placed if net not in fixed)
+    track = dict(placed)
+    track.update(fixed)
+
+    def overlap(one, other):
+        return max(0, min(spans[one][1], spans[other][1]) - max(spans[one][0], spans[other][0]))
+
+    def net_cost(net, index):
+        total = cost(net, index)
+        for other, where in track.items():
+            if other != net and abs(where - index) in COUPLING:
+                total += COUPLING[abs(where - index)] * overlap(net, other)
+        return total
+
+    def free(net, index, without=()):
+        low, high = spans[net]
+        taken = keep[index] + [spans[other] for other, where in track.items()
+                               if where == index and other != net and other not in without]
+        return all(low > end + 300 or high < begin - 300 for begin, end in taken)
+
+    for _ in range(50):
+        better = False
+        for net in moving:
+            here = net_cost(net, track[net])
+            for index in sorted(keep):
+                if index == track[net] or not free(net, index):
+                    continue
+                old = track[net]
+                track[net] = index
+                there = net_cost(net, index)
+                if there < here - 1:
+                    here, better = there, True
+                else:
+                    track[net] = old
+        for one in moving:
+            for other in moving:
+                if one >= other or track[one] == track[other]:
+                    continue
+                a, b = track[one], track[other]
+                before = net_cost(one, a) + net_cost(other, b)
+                if not (free(one, b, (other,)) and free(other, a, (one,))):
+                    continue
+                track[one], track[other] = b, a
+                if net_cost(one, b) + net_cost(other, a) < before - 1:
+                    better = True
+                else:
+                    track[one], track[other] = a, b
+        if not better:
+            break
+    return {net: track[net] for net in moving}
 
 
 def folded(name, width, fingers, limit):
@@ -137,9 +221,15 @@ def folded(name, width, fingers, limit):
 
 
 class Block:
-    def __init__(self, layout, name, devices, fold=None, levels=("below", "above")):
+    def __init__(self, layout, name, devices, fold=None, levels=("below", "above"), guarded=(), mirrored_spans=False,
+                 narrow=False, spread=None, turned=()):
         self.fold = fold or {}
-        self.levels = levels
+        self.levels = levels + guarded
+        self.guarded = guarded
+        self.mirrored_spans = mirrored_spans
+        self.narrow = narrow
+        self.spread = spread
+        self.turned = turned
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.devices = devices
@@ -214,7 +304,28 @@ class Block:
             raise LayoutError(f"{self.cell.name}: bodies on {' '.join(sorted(nets))} in one row")
         return nets.pop() if nets else None
 
-    def route(self, ports, isolated=(), spines=None, gap=ISOLATION):
+    def stub_cost(self, channel, levels, links):
+        """The capacitance in aF that a net's stubs and link gain on a track, against the track nearest
+        its row, at about 0.085 aF a nm of Metal1 stub and 0.066 of Metal3. A gate track is charged for
+        its NMOS stubs and credited for its PMOS ones."""
+        step = TRACK_PITCH * 0.085
+        ends = {}
+        for side, net, x, row, *_ in self.terminals:
+            if side == channel:
+                ends.setdefault(net, []).append(row)
+        if channel != "middle":
+            return lambda net, index: (len(ends[net]) + (net in links)) * step * max(0, index - levels + 1)
+        def cost(net, index):
+            slope = (ends[net].count("n") - ends[net].count("p")) * step
+            reach = {side for side, other, *_ in self.terminals if other == net}
+            if net in links and "below" in reach and "above" not in reach:
+                slope += TRACK_PITCH * 0.066
+            if net in links and "above" in reach and "below" not in reach:
+                slope -= TRACK_PITCH * 0.066
+            return slope * index
+        return cost
+
+    def route(self, ports, isolated=(), spines=None, gap=ISOLATION, clear=None):
         metal1 = self.layout.layer(*METAL1)
         gatpoly = self.layout.layer(*GATPOLY)
         n_height = max([box.top for row, _, box, *_ in self.items if row == "n"], default=0)
@@ -289,11 +400,24 @@ class Block:
                     middle = (low + high) // 20 * 10
                     spans[net] = (min(low - 145, middle - 500), max(high + 145, middle + 500))
             alone = [net for net in isolated if net in spans]
-            if alone:
+            if alone and self.mirrored_spans:
+                # each keeps its own span, widened about its middle to the longest, for equal lengths
+                length = max(spans[net][1] - spans[net][0] for net in alone)
+                for net in alone:
+                    low, high = spans[net]
+                    low -= (length - (high - low)) // 2
+                    spans[net] = (low, low + length)
+            elif alone:
                 union = (min(spans[net][0] for net in alone), max(spans[net][1] for net in alone))
                 spans.update({net: union for net in alone})
-            # stubs from the PMOS row meet the isolated tracks in the opposite order
-            index, count = pack(spans, isolated[::-1] if channel == "above" else isolated, gap, levels[channel])
+            spread = None
+            if self.spread is not None:
+                spread = {"extra": self.spread.get(channel, 0),
+                          "cost": self.stub_cost(channel, levels[channel], links)}
+            # Stubs from the PMOS row meet the isolated tracks in the opposite order. A turned channel
+            # swaps the order, which trims the coupling of the isolated nets.
+            order = isolated[::-1] if (channel == "above") != (channel in self.turned) else isolated
+            index, count = pack(spans, order, gap, levels[channel], clear, channel in self.guarded, spread)
             tracks[channel] = (spans, index, count)
 
         middle_count = tracks["middle"][2]
@@ -350,8 +474,13 @@ class Block:
             self.box(GATPOLY, left, flip[row](end - 10), right, contact)
             self.box(GATPOLY, x - pad // 2, contact - 150, x + pad - pad // 2, contact + 150)
             self.square(CONT, x, contact, CONT_SIZE)
-            self.box(METAL1, x - VIA_PAD // 2, contact - 145 if row == "n" else contact + 145,
-                     x + VIA_PAD // 2, track + 145 if row == "n" else track - 145)
+            if self.narrow:
+                # Metal1 only as wide as the contact, with the via's pad at the track
+                self.box(METAL1, x - 80, contact - 130 if row == "n" else contact + 130, x + 80, track)
+                self.square(METAL1, x, track, VIA_PAD)
+            else:
+                self.box(METAL1, x - VIA_PAD // 2, contact - 145 if row == "n" else contact + 145,
+                         x + VIA_PAD // 2, track + 145 if row == "n" else track - 145)
             near = [abs(x - other) for key, other in vias if key == (net, track)]
             if any(0 < gap < 470 for gap in near) and min(near) >= VIA_PAD:
                 raise LayoutError(f"{self.cell.name}: gates of {net} are {min(near)} nm apart")
@@ -403,15 +532,16 @@ class Block:
                 self.box(PSD, box.left - 180, flip["p"](box.top) - 300, box.right + 180, flip["p"](box.bottom) + 300)
 
 
-def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None, levels=("below", "above")):
+def draw(layout, cell, columns, isolated=(), mirrored=(), gap=ISOLATION, fold=None, levels=("below", "above"),
+         clear=None, guarded=(), mirrored_spans=False, narrow=False, spread=None, turned=()):
     ports, devices = read_schematic(cell)
     placed = [name for column in columns for name in column[:2] if name not in (None, "tap")]
     missing = set(devices) - set(placed)
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{cell}: placed {' '.join(placed)}, not placed {' '.join(sorted(missing))}")
-    block = Block(layout, cell, devices, fold, levels)
+    block = Block(layout, cell, devices, fold, levels, guarded, mirrored_spans, narrow, spread, turned)
     block.place(columns, mirrored)
-    block.route(ports, isolated, gap=gap)
+    block.route(ports, isolated, gap=gap, clear=clear)
     return block.cell
 
 
@@ -644,27 +774,30 @@ def main():
         ("tap", None), ("XP1", None), ("XP3", None), ("XP2", None), ("tap", None)])
 
     # The latch pairs are in common centroid, each side split in halves A and B, and every
-    # device that loads S has its twin on SB at the same distance from the centre.
+    # device that loads S has its twin on SB at the same distance from the centre. Each latch node
+    # keeps its own tracks, as long as its twin's, and logic tracks clear of them may share their rows.
+    # Spread tracks and the isolated order turned in two channels leave S and SB loaded alike.
     cells["sense_amp"] = draw(layout, "sense_amp", [
-        ("tap", "tap"), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
+        ("tap", "tap"), ("XPX4", None), ("XPX1", "XNX1"), ("XPP1", None), ("XPI1", "XNTA"),
         ("XP1A", "XN1A"), ("XP2A", "XN2A"), ("XPP3", None), ("XP2B", "XN2B"), ("XP1B", "XN1B"),
-        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPP4", None),
-        ("tap", "tap"), ("XPX4", None), ("XPX5", None), ("XPG3", "XNG3"), ("XPG1", "XNG1"),
-        ("XPG2", "XNG2"), ("XPE1", "XNE1"), ("XPE2", "XNE2"), ("XPX3", "XNX3"),
-        ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None), (None, "XNW1"),
-        ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
-        isolated=("S", "SB"), gap=1, fold={"p": 1500}, levels=("above",),
-        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2"))
+        ("XPI2", "XNTB"), ("XPP2", None), ("XPX2", "XNX2"), ("XPX5", None), ("XPP4", None),
+        ("tap", "tap"), ("XPE1", "XNE1"), ("XPG3", "XNG3"), ("XPG1", "XNG1"), ("XPG2", "XNG2"),
+        ("XPE2", "XNE2"), ("XPX3", "XNX3"), ("XPW2", "XNW3"), ("XPW3", "XNW2"), ("XPW1", None),
+        (None, "XNW1"), ("XPK1", "XNK1"), ("XPK2", "XNK2"), (None, "XNK3"), ("XPQ", "XNQ"), ("tap", "tap")],
+        isolated=("S", "SB"), gap=1, clear=1000, fold={"p": 1500}, levels=("above",), guarded=("below",),
+        mirrored_spans=True, narrow=True, spread={"middle": 2, "below": 1, "above": 1}, turned=("middle", "above"),
+        mirrored=("XP2B", "XN2B", "XP1B", "XN1B", "XPI2", "XNTB", "XPP2", "XPX2", "XNX2", "XPX5"))
 
     # The mirror nodes D1 and OUT carry only the tail current, so their devices sit side by side,
-    # the input pair beside its loads with the gates moved apart.
+    # the input pair beside its loads with the gates moved apart. The arming gates sit inside the
+    # stop latch and the STOPB loads follow it, since ARM, ARMN and STOPB switch in every read.
     cells["rep_cmp"] = draw(layout, "rep_cmp", [
-        ("tap", "tap"), ("XPU5", None),
-        ("XPU3", "XT2"), ("XPU1", "XT1"), ("XP1", "XN1", 500), ("XP2", "XN2", 500), ("XPU2", None),
-        ("XPU4", None), ("XPC", "XNC"),
-        ("XPS1", "XNS1"), ("XPS2", "XNS2"), (None, "XNK1"), ("XPS3", "XNS3"), ("XPS4", "XNS4"),
-        (None, "XNK2"), ("XPF", "XNF"), ("XPA", "XNA"), ("tap", "tap"), ("XPD1", "XND1"), ("XPD2", "XND2"),
-        ("XPT", "XNT"), ("XPM3", "XNM3"), ("XPM2", "XNM2"), ("XPM1", "XNM1"), ("tap", "tap")])
+        ("tap", "tap"), ("XPU5", None), ("XPU1", "XT1"), ("XP1", "XN1", 500), ("XP2", "XN2", 500),
+        ("XPU2", None), ("XPU4", "XT2"), ("XPU3", None), ("XPC", "XNC"),
+        ("XPS1", "XNS1"), ("XPS2", "XNS2"), (None, "XNK1"), ("XPM3", "XNM3"), ("XPM2", "XNM2"),
+        ("XPM1", "XNM1"), (None, "XNK2"), ("XPS4", "XNS4"), ("XPS3", "XNS3"), ("tap", "tap"),
+        ("XPF", "XNF"), ("XPA", "XNA"), ("XPD1", "XND1"), ("XPD2", "XND2"), ("XPT", "XNT"), ("tap", "tap")],
+        narrow=True, spread={"below": 1, "above": 1})
 
     # Dummy cells stacked as a column, with the bitline precharge and the column's loads below.
     # RBL's devices in the periphery are the ones nearest the column.
