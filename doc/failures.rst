@@ -353,5 +353,26 @@ precharges, in each case the wiring of the drawn cells. The row decoder drew 0.7
 dummy wordline, driven like a real row into 32 inverted access gates, took about 0.15 pJ. The dummy
 wordline now has a third of a row's driver and a third of a row's load, wire included, and the read
 energy at tt fell to 2.44 to 2.56 pJ (``signoff sim``). precharge_order at ff fell from 0.41 to 0.17 ns
-with it.
+with it. The sense amplifier and comparator were then redrawn with shorter and spread tracks (82.8 to
+61.0 fF and 56.6 to 45.1 fF of wiring), and the read energy at tt fell to 2.25 to 2.36 pJ, with clock
+to Q at ss and 85 C down from 4.38 to 4.14 ns (doc/layout.rst).
+
+Layout: offset moved by routing alone
+-------------------------------------
+
+While the sense amplifier was redrawn, moving the precharge devices of SETN and RSTN beside their
+detectors and letting logic tracks share the rows of S and SB moved the mean offset of the 30 sa_offset
+samples at tt from -2.5 to -9.6 mV, and a rearrangement of the tracks took it to -14.4 mV. The A B B A
+placement maps S onto itself under the mirror, so no symmetry of the cell maps S onto SB, and the two
+nodes see different neighbours. Evening out only their capacitances in the extracted netlist brought
+the offset to +0.2 mV, and the eight orders of the S and SB tracks gave -21 to +31 mV at tt without
+mismatch. The S and SB tracks now swap order between the rows and above the PMOS row, with one more
+track above it, and the mean is +2.0 mV at tt and +1.55 mV at ss.
+
+Layout: comparator output wire grew with a reorder
+--------------------------------------------------
+
+Moving XT2 and XPU3 right of the comparator's input pair, with the old track packing, took OUT's wiring
+from 3.5 to 4.4 fF in the rep_cmp extraction, where each femtofarad costs about 40 ps of firing delay at
+ss. The track rearrangement brought it to 3.1 fF, while TX grew from 0.4 to 1.1 fF.
 

@@ -342,58 +342,25 @@ violation on any metal.
 Core in the macro
 -----------------
 
-The macro testbenches simulate a drawn cell from its extraction once signoff/phetimedsram.toml gives
-its layout in a ``[[cell]]`` entry. The four cells are not listed there yet, because the macro misses
-three limits with them. The figures below are from ``signoff sim`` with the entries added: the read
-testbench at tt, ss and ff, each at -40 C and 85 C and tt also at 27 C, sa_offset with its 30 samples
-at tt and ss, and standby at ss. The reads at tt at -40 C and 85 C and the standby run had the
-previous sense amplifier drawing (97.6 fF of wiring), dropped for its offset. Every other run had the
-cells as now drawn.
+The four cells have their layout in ``[[cell]]`` entries of signoff/phetimedsram.toml, so every macro
+testbench simulates them from their extraction, and the array's bitlines and wordlines carry the wire
+per cell taken from the replica column. The README gives the sign-off figures of the macro with the
+core extracted. The figures below are single ``signoff sim`` runs of the final drawing.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-   * - clk_to_q (ns)
-     - 5 or less
-     - 3.54 to 4.26
-     - 5.07 to 5.91
-     - 2.79 to 3.43
-   * - bl_split (mV)
-     - 100 to 250
-     - 165 to 199
-     - 156 to 175
-     - 189 to 202
-   * - read_energy (pJ)
-     - 2.5 or less, at tt
-     - 3.02
-     -
-     -
-   * - sa_offset sigma (mV)
-     - 10 or less
-     - 6.5
-     - no value
-     -
-   * - retention (bits)
-     - 8
-     -
-     - 8
-     -
+   * - Testbench, corner
+     - Figure
+   * - read, tt at 27 C
+     - read energy 2.25 to 2.36 pJ, clock to Q 2.84 to 2.85 ns, split 131.0 to 135.6 mV
+   * - read, ss at 85 C
+     - clock to Q 4.12 to 4.14 ns, split 115.3 to 120.0 mV
+   * - sa_offset, tt
+     - sigma 5.92 mV, mean +2.00 mV
+   * - sa_offset, ss
+     - sigma 5.97 mV, mean +1.55 mV
 
-Clock to Q at ss is over 5 ns at both temperatures, 5.91 ns at 85 C, where the wordline (43.8 fF of
-wire from the replica column's extraction) and the replica path are slowest. Read energy at tt is
-3.02 pJ against 2.08 pJ with the schematic core in the same testbench before the array took its wire
-loads from the extraction. Every one of the 30 sa_offset samples at ss ends on a trial within 0.5 mV
-of the trip point whose Q has not settled 2 ns after SAE. There the latch takes about 1.3 ns to
-resolve and the detector, output latch and Q driver another 0.75 ns, while the schematic cell gives a
-sigma of 5.5 mV in the same testbench.
-
-These runs also carried the array wire loads taken from the replica column's extraction, described
-above. With the core left out and those loads kept, the macro simulated the replica column's schematic,
-which has no RBL wire, against bitlines of 19.1 fF each. Its split fell to 101.9 mV at sf and 85 C,
-103.1 mV at ss and 85 C and 105.5 mV at fs and 85 C, and clock to Q at ss and 85 C rose to 4.35 ns,
-so the macro keeps the estimated loads.
+The first drawing in the macro, with a dummy cell of 23.3 by 7.9 um and the longer tracks, gave a clock
+to Q of 5.91 ns at ss and 85 C and a read energy of 3.02 pJ at tt, and left every sa_offset sample at ss
+unsettled 2 ns after SAE. doc/failures.rst gives each step from there.
