@@ -15,9 +15,9 @@ MAX_STEP_PS = 1000
 
 # The read figures stay within 0.5% of a 200 ps, reltol 1e-4 run. At 5e-3 the checkers stepped 240 ps
 # across the rise of SAE with the extracted sense amplifier, and its latch settled the wrong way. At
-# 2e-3 those steps are 90 to 130 ps at tt and the reads come out right. The standby figures come from a
-# quiet window, where 5e-3 moves VSSA and the leakage by under 0.3%.
-RELTOL = {"checker64": 2e-3, "checker16": 2e-3, "read": 1e-3, "standby": 5e-3}
+# 2e-3 those steps are 90 to 130 ps at tt and the reads come out right. The standby testbench reads its
+# words back too, and at 5e-3 it read a bit wrong at ff, so it runs at 2e-3 as well.
+RELTOL = {"checker64": 2e-3, "checker16": 2e-3, "read": 1e-3, "standby": 2e-3}
 WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat"}
 
 TITLE = {
