@@ -3,13 +3,14 @@ Cost of the sign-off
 
 The sign-off's simulations must fit 150 CPU-minutes in all, with no single run over 20 minutes, because
 CI has 120 minutes and may run on 2 cores. Almost all of a macro run is spent evaluating the 2,600 PSP
-devices, about 15 ms a Newton iteration, so a macro testbench costs about 10 CPU-seconds a clock cycle
-at the checkers' reltol of 5e-3 and about 16 at the read testbench's 1e-3. doc/failures.rst gives the
+devices, about 15 ms a Newton iteration, so a macro testbench costs about 12 CPU-seconds a clock cycle
+at the checkers' reltol of 2e-3 and about 16 at the read testbench's 1e-3. doc/failures.rst gives the
 simulator settings that were tried.
 
-The table compares the plan's budget with a whole ``.ci/run`` of commit 7cad8a1 on a fresh clone on 8 cores, where
+The table compares the plan's budget with a whole ``.ci/run`` of commit a7b7730 on a fresh clone on 8 cores, where
 ``scripts/run_times.py`` took each run's wall time from its command and log files. Runs share the 8
-cores, so a run's wall time is close to its CPU time.
+cores, so a run's wall time is close to its CPU time. The drawn core is extracted in every macro
+testbench of this run.
 
 .. list-table::
    :header-rows: 1
@@ -21,23 +22,23 @@ cores, so a run's wall time is close to its CPU time.
    * - checker64, 129 cycles at tt
      - 1
      - 18
-     - 22.4
+     - 27.0
    * - checker16, 65 cycles a corner
      - 5
      - 45
-     - 58.9
-   * - read, 12 cycles, every corner at both temperature ends
+     - 71.9
+   * - read, 11 cycles, every corner at both temperature ends
      - 11
      - 20
-     - 40.8
+     - 36.0
    * - rsnm and sa_offset, 30 samples at 5 corners
      - 300
      - 15
-     - 17.5
-   * - standby and write
-     - 10
+     - 11.4
+   * - standby at ff, and write at 5 corners
      - 6
-     - 14.7
+     - 6
+     - 3.5
    * - drawn leaves, their rows (DRC, LVS and extraction not counted here)
      - 12
      - 10
@@ -51,17 +52,21 @@ cores, so a run's wall time is close to its CPU time.
      - 8
      - not built
    * - planted faults, each rerunning one short row
-     - 5
+     - 6
      - 8
-     - 3.7
+     - 2.1
    * - all, as ``.ci/run`` counts them
-     - 346
+     - 341
      - 145
-     - 159
+     - 148
 
-The whole ``.ci/run`` took 1,449 s on 8 cores. On 2 cores the same work would take about 80 minutes,
-inside CI's 120 but with the model and the sequencer's flow still to come. The total and the longest
-run, checker64, are over their lines, and signoff/pending lists both. The read testbench costs twice its
-budget because signoff runs it at 11 points (every corner at -40 and 85 C, and tt at 27 C) at a
-tolerance that keeps clock to Q and split within 0.5% of the first cut's figures, and the standby
-testbench because it finds VSSA's level from an operating point and runs 8 cycles.
+The whole ``.ci/run`` took 1,716 s on 8 cores. On 2 cores the same work would take about 80 minutes,
+inside CI's 120 but with the model and the sequencer's flow still to come. The checkers run at reltol
+2e-3, where the extracted sense amplifier's latch resolves the right way (doc/failures.rst), which costs
+them about a fifth more than 5e-3. checker64 is over the line of 20 minutes a run, and signoff/pending
+lists it. The read testbench costs almost twice its budget because signoff runs it at 11 points (every
+corner at -40 and 85 C, and tt at 27 C) at reltol 1e-3, which keeps clock to Q and split within 0.5% of
+a reference run. rsnm now takes two half sweeps of the butterfly a sample, and the standby testbench
+runs at ff alone, while retention is judged on the read testbench at every corner. The standby
+testbench has since moved from reltol 5e-3 to 2e-3, and its analysis at ff took 91 s against 79 s in
+the CI run.

@@ -341,7 +341,9 @@ at reltol 5e-3, where nothing limits the step there. At 1e-3 the steps across SA
 131 ps, the reads came out right, and the copy took 1.18 times as long. Setting chgtol to 1e-15 gave the
 same reads at the same cost as 1e-3, a change of reltol from 5e-3 to 1e-3 between the write and read
 phases of one run through ``stop`` and ``resume`` did not take effect, and forced time points every 40
-ps around each sense cost as much as 1e-3. Both checkers now run at 2e-3.
+ps around each sense cost as much as 1e-3. Both checkers now run at 2e-3. In the next whole ``.ci/run``
+the standby testbench, left at 5e-3 for its quiet leakage window, read a bit of its read-back wrong at
+ff, and it runs at 2e-3 as well (leakage 1.804 nA a bit at ff, ``signoff sim``).
 
 Read energy over its limit with the extracted core
 --------------------------------------------------

@@ -36,60 +36,65 @@ through d_cosim and Verilator. Everything else is transistors.
 
 ## Results
 
-Every macro figure below is from the schematic: the blocks as transistors with junction areas,
-estimated wire loads and the sequencer in d_cosim, through `signoff run signoff/phetimedsram.toml` in a
-whole `.ci/run` of commit 7cad8a1 on a fresh clone. No macro figure is extracted yet, because the drawn core is not yet
-in the macro testbenches (doc/layout.rst gives the figures with it in, which miss three limits). The
-drawn cells' own rows are extracted, from `signoff run signoff/CELL.toml` in the same run. No figure is
-from the model, which is not built. Clock to Q, split and energy are the worst of every read of the
-read testbench at each corner and both temperature ends. The mismatch rows ran 30 fixed-seed samples
-at each corner.
+The figures come from `signoff run signoff/phetimedsram.toml` in a whole `.ci/run` of commit a7b7730 on a
+fresh clone, with the standby row from `signoff sim` of the standby testbench at ff on commit 9828c59
+(the commit that moved it to reltol 2e-3, after the CI run's standby testbench read a bit wrong at
+5e-3). In every macro testbench the drawn core (replica column, comparator, sense amplifiers and
+precharges) is simulated from its extraction, and the array's bitlines and wordlines carry the wire per
+cell taken from the replica column's extraction. The cells, row decoder, column mux, bias and the
+sequencer's kit buffers are schematic, and the sequencer runs in d_cosim. signoff labels these rows
+"met on the schematic" because part of the netlist has no layout. rsnm is the cell's schematic alone.
+No figure is from the model, which is not built. Clock to Q, split and energy are the worst of every
+read of the read testbench at each corner and both temperature ends. The mismatch rows ran 30
+fixed-seed samples at each corner.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| function_typ, checker64.bits_ok | 256 bits | 256 | tt | met |
-| function, checker16.bits_ok | 128 bits | 128 at every corner | | met |
-| clk_to_q, read.tcq_ns | 5 ns or less | 4.03 ns | ss, 85 C | met on the schematic |
-| clk_to_q_stretch, read.tcq_ns | 3 ns or less (stretch) | 4.03 ns | ss, 85 C | missed |
-| bl_split, read.split_mv | 100 to 250 mV | 149.7 to 203.9 mV | | met on the schematic |
-| sa_offset, sigma of sa_offset.offset_mv | 10 mV or less | 5.54 mV | ss | met on the schematic |
-| rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.4 mV | fs | met |
-| leakage, standby.leak_na_bit | 2 nA or less | 1.64 nA | ff | met |
-| read_energy, read.read_pj | 2.5 pJ or less | 2.08 pJ | tt, 27 C | met |
-| read_fail, model_split | | not built | | open |
-| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route | | not built | | open |
-| retention, standby.retention_bits (own row) | 8 bits | 8 at every corner | | met |
-| precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.59 ns | ff | met |
-| write_cell, write.write_ok (own row) | 1 | 1 at every corner | | met |
-| latchup_ties and wide_space_m1 to wide_space_tm2, rules (own rows) | 0 | 0 | | met on the drawn core |
-| latchup_tie_distance, rules.lu_b_max_distance_um (own row) | 20 um or less | 16.0 um | replica_col | met on the drawn core |
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typ, checker64.bits_ok | 256 bits | 256 | tt | core extracted | met |
+| function, checker16.bits_ok | 128 bits | 128 at every corner | | core extracted | met |
+| clk_to_q, read.tcq_ns | 5 ns or less | 4.14 ns | ss, 85 C | core extracted | met |
+| clk_to_q_stretch, read.tcq_ns | 3 ns or less (stretch) | 4.14 ns | ss, 85 C | core extracted | missed |
+| bl_split, read.split_mv | 100 to 250 mV | 115.2 to 151.2 mV | sf, 85 C | core extracted | met |
+| sa_offset, sigma of sa_offset.offset_mv | 10 mV or less | 6.02 mV | fs | sense amplifier extracted | met |
+| rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.5 mV | fs | schematic cell | met |
+| leakage, standby.leak_na_bit | 2 nA or less | 1.80 nA | ff | core extracted | met |
+| read_energy, read.read_pj | 2.5 pJ or less | 2.36 pJ | tt, 27 C | core extracted | met |
+| read_fail, model_split | | not built | | | open |
+| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route | | not built | | | open |
+| retention, read.retention_bits (own row) | 8 bits | 8 at every corner and both temperature ends | | core extracted | met |
+| precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.17 ns | ff | column slice, schematic | met |
+| write_cell, write.write_ok (own row) | 1 | 1 at every corner | | column slice, schematic | met |
+| latchup_ties and wide_space_m1 to wide_space_tm2, rules (own rows) | 0 | 0 | | drawn core | met |
+| latchup_tie_distance, rules.lu_b_max_distance_um (own row) | 20 um or less | 16.3 um | replica_col | drawn core | met |
 
 The drawn cells, each in its configuration of kind analog at tt, ss (1.08 V, -40 C) and ff (1.32 V,
-85 C), extracted:
+85 C), extracted, from the same CI run:
 
 | Cell | Area (um2) | Row | Figure |
 |---|---|---|---|
-| precharge | 20.1 | restore_ns, 1.0 ns or less | 0.30 to 0.58 ns |
-| sense_amp | 892 | resolve_ok, a 30 mV split of either sign | 1 at every corner |
-| rep_cmp | 589 | fire_ns, 0 to 1.0 ns after RBL passes VREF | 0.67 to 0.93 ns |
-| replica_col | 4853 | fall_ns 1.5 ns or less, droop_mv 20 mV or less | 0.70 to 0.83 ns, 7.8 to 9.0 mV |
+| precharge | 14.8 | restore_ns, 1.0 ns or less | 0.29 to 0.57 ns |
+| sense_amp | 638 | resolve_ok, a 30 mV split of either sign | 1 at every corner |
+| rep_cmp | 376 | fire_ns, 0 to 1.0 ns after RBL passes VREF | 0.53 to 0.71 ns |
+| replica_col | 2246 | fall_ns 1.5 ns or less, droop_mv 20 mV or less | 0.63 to 0.74 ns, 11.1 to 12.8 mV |
 
 ![The drawn core: precharge, sense amplifier, comparator and replica column](doc/drawn_core.png)
 
-In standby the cells' ground VSSA rises to a retention level, 379 mV at ff, 1.32 V and 85 C and
-632 mV at ss and -40 C (standby.vssa_mv in the run above, on the schematic). The first read after standby draws more energy than an awake read, because
-VSSA is pulled back down through the cells' gate capacitance, and the read testbench prints it apart
-as wake_read_pj (3.03 pJ at tt in the run above, over the 2.5 pJ of read_energy). signoff/pending lists this and every
-other open item with its reason. The whole run ended in SIGNOFF OPEN for the macro configuration and
-SIGNOFF PASS for each drawn cell.
+In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32 V and 85 C and 632 mV
+at ss and -40 C (read.vssa_standby_mv in the CI run). The first read after standby draws more energy
+than an awake read, because VSSA is pulled back down through the cells' gate capacitance, and the read
+testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of
+read_energy). signoff/pending lists this and every other open item with its reason. The CI run ended
+in SIGNOFF FAIL for the macro configuration, on the standby testbench's read-back at ff, and in SIGNOFF
+FAIL for the precharge configuration, whose planted layout fault no longer applied to the layout
+script; both are mended in the commits after it. The other drawn cells ended in SIGNOFF PASS.
 
 ### Cost of the sign-off
 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
-The run above, of commit 7cad8a1, took 159 CPU-minutes and 1,449 s on 8 cores, and its longest run, checker64, 22.4
-minutes. Both are over the project's lines of 150 CPU-minutes and 20 minutes a run, and
-signoff/pending lists them. doc/cpu.rst compares each testbench with its budget.
+The CI run above took 148 CPU-minutes and 1,716 s on 8 cores, and its longest run, checker64 at tt,
+27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. doc/cpu.rst
+compares each testbench with its budget.
 
 ## Running it
 
@@ -102,8 +107,8 @@ Both commands set up everything they need on a fresh machine with the tools belo
 
 `make macro` installs the Python packages of requirements.txt, builds the sequencer's d_cosim library
 (`make cosim`) and the drawn core (`make layout`), and runs the checker64 testbench at tt through
-`signoff sim`. It takes about 20 minutes on one core (19.1 and 20.8 CPU-minutes in two runs on a
-shared machine). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
+`signoff sim`. It takes about 25 minutes on one core (27.0 minutes in the CI run above, beside seven other
+runs). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
 whole sign-off, as CI does.
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`,
@@ -139,6 +144,7 @@ no top cell, or has a top cell without Activ or without any metal makes the scri
 | measure/ | the measurements that the post scripts of the testbenches make, and rules.py, the project's own measurement of two layout rules |
 | signoff/ | the configuration, the locked limits and the pending list; one configuration of kind analog for each drawn cell |
 | scripts/draw_core.py | the drawn core: precharge, sense_amp, rep_cmp and replica_col as GDS in build/gds (`make layout`) |
+| scripts/wire_loads.py | the array's bitline and wordline capacitance per cell, taken from the replica column's extraction into spice/wire_loads.txt |
 | scripts/run_times.py | the wall time of every simulator run that signoff left, which `.ci/run` prints |
 | doc/ | the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
