@@ -70,3 +70,46 @@ a reference run. rsnm now takes two half sweeps of the butterfly a sample, and t
 runs at ff alone, while retention is judged on the read testbench at every corner. The standby
 testbench has since moved from reltol 5e-3 to 2e-3, and its analysis at ff took 91 s against 79 s in
 the CI run.
+
+The longest run
+---------------
+
+checker64 must stay at 50 MHz over 129 cycles, and three rounds of simulator settings have been tried
+on it. Trap with KLU, a 1 ns maximum step and inputs on the falling clock edge took it from about 87
+to about 20 minutes. Starting the operating point straight from gmin stepping saved the hundred plain
+Newton iterations that never converged. With the core extracted, the sense latch needs a tolerance
+tighter than 5e-3, and the settings below were compared on a copy of checker16 at tt cut to 420 ns (16
+writes and four reads), in transient iterations, since the time a run takes follows them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Iterations
+     - Reads
+   * - reltol 5e-3
+     - 10,045
+     - wrong
+   * - reltol 5e-3, trtol 1 or itl4 30
+     - unchanged
+     - wrong
+   * - reltol 2e-3
+     - 12,628
+     - right
+   * - reltol 2e-3, abstol 1e-10, vntol 1e-5
+     - 12,300
+     - right
+   * - reltol 2e-3, 2 ns maximum step
+     - 12,386
+     - right
+   * - reltol 2e-3, gear
+     - 17,408
+     - right
+   * - reltol 1e-3
+     - 16,418
+     - right
+
+chgtol 1e-15 and forced time points every 40 ps around each sense cost as much as reltol 1e-3. So at
+about 15 ms an iteration for 2,600 devices, checker64 takes 26 to 28 minutes at any setting that reads
+right, and the line of 20 minutes needs fewer device evaluations a cycle rather than another setting.
+

@@ -93,7 +93,9 @@ script; both are mended in the commits after it. The other drawn cells ended in 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
 The CI run above took 148 CPU-minutes and 1,716 s on 8 cores, and its longest run, checker64 at tt,
-27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. doc/cpu.rst
+27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. The run of
+commit 64da0be, with the same rows, took 154 CPU-minutes and 1,798 s, and checker64 27.9 minutes,
+while three other simulations shared the machine for the last eight minutes of it. doc/cpu.rst
 compares each testbench with its budget.
 
 ## Running it
