@@ -278,8 +278,9 @@ Results
 
 Each cell has a configuration of kind analog, signoff/CELL.toml, with tt, ss (1.08 V, -40 C, wcs) and
 ff (1.32 V, 85 C, bcs) and one short testbench on the cell alone. Figures are from the extracted
-netlist, and every configuration ends in SIGNOFF PASS with zero DRC errors and an LVS match. The
-previous drawing's area and wiring are given for comparison.
+netlist. Every configuration ended in SIGNOFF PASS with zero DRC errors and an LVS match in the whole
+``.ci/run`` of commit 64da0be, and the area and row figures are from that of commit a7b7730, which had
+the same drawing. The wiring is summed from the extraction. The previous drawing's area and wiring are given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -317,21 +318,21 @@ previous drawing's area and wiring are given for comparison.
      - 0.71
      - 0.53
    * - replica_col
-     - 2219
+     - 2246
      - 104
      - 4853, 306
      - fall_ns, 1.5 or less
-     - 0.49
-     - 0.57
-     - 0.46
+     - 0.65
+     - 0.74
+     - 0.63
    * - replica_col
      -
      -
      -
      - droop_mv, 20 or less
-     - 12.3
-     - 11.0
-     - 12.7
+     - 12.4
+     - 11.1
+     - 12.8
 
 A planted fault in signoff/precharge.toml leaves out the gate contacts, and lvs catches it.
 
