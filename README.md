@@ -93,9 +93,10 @@ script; both are mended in the commits after it. The other drawn cells ended in 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
 The CI run above took 148 CPU-minutes and 1,716 s on 8 cores, and its longest run, checker64 at tt,
-27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. The run of
-commit 64da0be, with the same rows, took 154 CPU-minutes and 1,798 s, and checker64 27.9 minutes,
-while three other simulations shared the machine for the last eight minutes of it. doc/cpu.rst
+27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. The runs of
+commits 64da0be and 58b6c19, with the same rows, took 154 and 161 CPU-minutes and 1,798 and 1,773 s,
+with checker64 at 27.9 and 27.5 minutes. Three other simulations shared the machine for the last eight
+minutes of the first of them. So the total now lies on both sides of the line of 150 CPU-minutes. doc/cpu.rst
 compares each testbench with its budget.
 
 ## Running it
