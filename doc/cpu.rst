@@ -60,7 +60,9 @@ testbench of this run.
      - 145
      - 148
 
-The whole ``.ci/run`` took 1,716 s on 8 cores. On 2 cores the same work would take about 80 minutes,
+The whole ``.ci/run`` took 1,716 s on 8 cores. The runs of commits 64da0be and 58b6c19, with the same
+testbenches but for the standby testbench's tolerance, took 154 and 161 CPU-minutes and 1,798 and
+1,773 s, the checkers' share varying most between runs. On 2 cores the same work would take about 80 minutes,
 inside CI's 120 but with the model and the sequencer's flow still to come. The checkers run at reltol
 2e-3, where the extracted sense amplifier's latch resolves the right way (doc/failures.rst), which costs
 them about a fifth more than 5e-3. checker64 is over the line of 20 minutes a run, and signoff/pending
