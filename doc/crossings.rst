@@ -5,7 +5,8 @@ The sign-off's ss corner pairs slow devices with low supply, cold and worst-case
 corner pairs fast devices with high supply, heat and best-case passives. The supply and temperature
 ranges also allow the crossings below, which CI does not run. Each block's shortest testbench was run once at each of them,
 on the schematic (transistors with junction areas and estimated wire loads), through ``signoff sim``.
-No figure here is extracted or from the model.
+The read testbench ran again with the core extracted, in the section on that below. No figure here is
+from the model.
 
 .. list-table::
    :header-rows: 1
@@ -46,6 +47,45 @@ already reaches in CI. The passive crossings keep the supply and temperature of 
 
 Every block kept working at every crossing, and every row that a block testbench prints held. The col_read
 figures come from the column slice as mended after the first pass (see `Findings`_).
+
+The macro with the core extracted
+---------------------------------
+
+After the drawn core went into every macro testbench, the read testbench ran again at each crossing on
+commit 366dd16, through ``signoff sim`` with the core extracted, at the crossing's own temperature and at
+-40 and 85 C. Every read returned its word, and retention held 8 bits at each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Split (mV)
+     - Clock to Q (ns)
+     - Read energy at the crossing (pJ)
+   * - ss_hot
+     - 115.3 to 129.2
+     - 3.55 to 4.14
+     - 1.76 to 1.85
+   * - ff_cold
+     - 143.9 to 151.2
+     - 2.07 to 2.53
+     - 2.83 to 2.97
+   * - ff_hot_low
+     - 121.7 to 134.2
+     - 2.63 to 3.11
+     - 1.90 to 1.99
+   * - ff_wcs
+     - 145.0 to 152.2
+     - 2.07 to 2.53
+     - 2.88 to 3.02
+   * - ss_bcs
+     - 115.0 to 128.7
+     - 3.55 to 4.14
+     - 1.79 to 1.88
+
+Split and clock to Q stay within their rows at every crossing. The read energy at 1.32 V is above
+2.5 pJ, as the energy grows with the square of the supply, but the row read_energy is set at tt and
+1.2 V alone.
 
 Results
 -------
