@@ -107,6 +107,9 @@ writes and four reads), in transient iterations, since the time a run takes foll
    * - reltol 2e-3, gear
      - 17,408
      - right
+   * - reltol 2e-3, print step 50 or 100 ps instead of 10 ps
+     - 12,620 and 12,622
+     - not compared
    * - reltol 1e-3
      - 16,418
      - right
