@@ -118,3 +118,8 @@ chgtol 1e-15 and forced time points every 40 ps around each sense cost as much a
 about 15 ms an iteration for 2,600 devices, checker64 takes 26 to 28 minutes at any setting that reads
 right, and the line of 20 minutes needs fewer device evaluations a cycle rather than another setting.
 
+The read testbench was also run at reltol 2e-3, at tt and 27 C, ss and 85 C and ff and -40 C on commit
+eb3f532. Each run took about 135 s of analysis against about 195 s, but single splits moved by up to 4
+mV against the 1e-3 runs of the last whole ``.ci/run`` (115.3 to 118.3 mV for the first read at ss and
+85 C), more than the 1% that its figures must hold, so it stays at 1e-3.
+
