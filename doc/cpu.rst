@@ -119,7 +119,7 @@ about 15 ms an iteration for 2,600 devices, checker64 takes 26 to 28 minutes at 
 right, and the line of 20 minutes needs fewer device evaluations a cycle rather than another setting.
 
 The read testbench was also run at reltol 2e-3, at tt and 27 C, ss and 85 C and ff and -40 C on commit
-eb3f532. Each run took about 135 s of analysis against about 195 s, but single splits moved by up to 4
-mV against the 1e-3 runs of the last whole ``.ci/run`` (115.3 to 118.3 mV for the first read at ss and
+eb3f532. Its analysis took 134 to 157 s a run, against 159 to 225 s at 1e-3 in the last whole ``.ci/run``,
+where seven other runs shared the machine, but single splits moved by up to 4 mV against those runs (115.3 to 118.3 mV for the first read at ss and
 85 C), more than the 1% that its figures must hold, so it stays at 1e-3.
 
