@@ -81,7 +81,7 @@ on it. Trap with KLU, a 1 ns maximum step and inputs on the falling clock edge t
 to about 20 minutes. Starting the operating point straight from gmin stepping saved the hundred plain
 Newton iterations that never converged. With the core extracted, the sense latch needs a tolerance
 tighter than 5e-3, and the settings below were compared on a copy of checker16 at tt cut to 420 ns (16
-writes and four reads), in transient iterations, since the time a run takes follows them.
+writes and four reads), with the core extracted, on commit 96e027a, in transient iterations, since the time a run takes follows them.
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +118,8 @@ chgtol 1e-15 and forced time points every 40 ps around each sense cost as much a
 about 15 ms an iteration for 2,600 devices, checker64 takes 26 to 28 minutes at any setting that reads
 right, and the line of 20 minutes needs fewer device evaluations a cycle rather than another setting.
 
-The read testbench was also run at reltol 2e-3, at tt and 27 C, ss and 85 C and ff and -40 C on commit
-eb3f532. Its analysis took 134 to 157 s a run, against 159 to 225 s at 1e-3 in the last whole ``.ci/run``,
+The read testbench was also run at reltol 2e-3, with the core extracted, at tt and 27 C, ss and 85 C
+and ff and -40 C on commit eb3f532. Its analysis took 134 to 157 s a run, against 159 to 225 s at 1e-3 in the last whole ``.ci/run``,
 where seven other runs shared the machine, but single splits moved by up to 4 mV against those runs (115.3 to 118.3 mV for the first read at ss and
 85 C), more than the 1% that its figures must hold, so it stays at 1e-3.
 

@@ -327,14 +327,14 @@ With the drawn sense amplifier extracted, 8 of the 30 sa_offset samples at ss ga
 their last trials, within 0.5 mV of the trip point, left Q at 0.75 V of 1.08 V when the run ended 2 ns
 after SAE. Near its trip point the extracted latch takes longer to resolve than the schematic one, and
 its output stage is slower. The trials now run 4 ns past SAE, and all 30 samples at ss resolve, with a
-sigma of 6.57 mV (``signoff sim`` at ss).
+sigma of 6.57 mV (``signoff sim`` at ss, commit 5ca1c9b, sense amplifier extracted).
 
 Checkers read the wrong word with the extracted core
 ----------------------------------------------------
 
-With the drawn core extracted, checker64 at tt read 70 of 256 bits right, while checker16 at ss and the
-read testbench at every corner run read every bit. In a copy of checker16 at tt that saved the sense
-amplifier's nodes, the data lines had split by 110 mV the right way when SAE rose, but the simulator
+With the drawn core extracted, checker64 at tt read 70 of 256 bits right on commit 13b3edf, while
+checker16 at ss and the read testbench at every corner run read every bit. In a copy of checker16 at tt that saved the sense
+amplifier's nodes (commit 96e027a), the data lines had split by 110 mV the right way when SAE rose, but the simulator
 took one 240 ps step across the rise of SAE and the latch came out on the wrong side. The checkers ran
 at reltol 5e-3, where nothing limits the step there. At 1e-3 the steps across SAE's rise were 45 to
 49 ps and every read of the copy came out right, at 1.7 times the CPU time. At 2e-3 they were 93 to
@@ -348,21 +348,24 @@ ff, and it runs at 2e-3 as well (leakage 1.804 nA a bit at ff, ``signoff sim``).
 Read energy over its limit with the extracted core
 --------------------------------------------------
 
-With the core extracted the read energy at tt rose from 2.06 to 2.59 to 2.70 pJ. A copy of the read
-testbench with each block on its own supply put the rise in the sense amplifiers (0.43 to 0.68 pJ for
+With the core extracted the read energy at tt rose from 2.06 to 2.59 to 2.70 pJ (read testbench
+through ``signoff sim`` on commit 13b3edf, with and without the core extracted). A copy of the read
+testbench with each block on its own supply, from the same runs, put the rise in the sense amplifiers (0.43 to 0.68 pJ for
 the four), the comparator (0.44 to 0.54 pJ, most of it SAE), the data line precharges and the bitline
 precharges, in each case the wiring of the drawn cells. The row decoder drew 0.79 pJ, of which the
 dummy wordline, driven like a real row into 32 inverted access gates, took about 0.15 pJ. The dummy
 wordline now has a third of a row's driver and a third of a row's load, wire included, and the read
-energy at tt fell to 2.44 to 2.56 pJ (``signoff sim``). precharge_order at ff fell from 0.41 to 0.17 ns
-with it. The sense amplifier and comparator were then redrawn with shorter and spread tracks (82.8 to
+energy at tt fell to 2.44 to 2.56 pJ (``signoff sim``, commit 42e9d5c, core extracted). precharge_order
+at ff fell from 0.41 to 0.17 ns with it (write testbench, same commit). The sense amplifier and comparator were then redrawn with shorter and spread tracks (82.8 to
 61.0 fF and 56.6 to 45.1 fF of wiring), and the read energy at tt fell to 2.25 to 2.36 pJ, with clock
-to Q at ss and 85 C down from 4.38 to 4.14 ns (doc/layout.rst).
+to Q at ss and 85 C down from 4.38 to 4.14 ns (``signoff sim`` on commit d93f4ff, core extracted;
+doc/layout.rst).
 
 Layout: offset moved by routing alone
 -------------------------------------
 
-While the sense amplifier was redrawn, moving the precharge devices of SETN and RSTN beside their
+While the sense amplifier was redrawn (runs on the way to commit d93f4ff, sense amplifier extracted),
+moving the precharge devices of SETN and RSTN beside their
 detectors and letting logic tracks share the rows of S and SB moved the mean offset of the 30 sa_offset
 samples at tt from -2.5 to -9.6 mV, and a rearrangement of the tracks took it to -14.4 mV. The A B B A
 placement maps S onto itself under the mirror, so no symmetry of the cell maps S onto SB, and the two
@@ -377,4 +380,12 @@ Layout: comparator output wire grew with a reorder
 Moving XT2 and XPU3 right of the comparator's input pair, with the old track packing, took OUT's wiring
 from 3.5 to 4.4 fF in the rep_cmp extraction, where each femtofarad costs about 40 ps of firing delay at
 ss. The track rearrangement brought it to 3.1 fF, while TX grew from 0.4 to 1.1 fF.
+
+Planted layout fault stopped applying
+-------------------------------------
+
+In the whole ``.ci/run`` of commit a7b7730 the precharge configuration ended in SIGNOFF FAIL, because the
+patch of its planted fault, which removes the gate contact line of the layout script, no longer found
+its context after the sense amplifier and comparator were redrawn. The patch now carries the new
+context, and in the runs of commits 64da0be and 58b6c19 lvs caught the fault again.
 

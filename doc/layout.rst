@@ -67,7 +67,8 @@ stubs are Metal1 as wide as their contact, with the via's pad at the track.
 The A B B A order maps S onto S under the mirror, so no symmetry of the cell maps S onto SB, and the
 two nodes are loaded by different neighbours. The order of the two isolated tracks in each channel
 sets the balance. Over the eight orders, with one row fewer above the PMOS row than now, the
-sa_offset deck run at tt without mismatch gave offsets from -21 mV to +31 mV. The drawn order puts
+sa_offset deck run at tt without mismatch, on the extracted cell while it was redrawn for commit
+d93f4ff, gave offsets from -21 mV to +31 mV. The drawn order puts
 S nearest the row below the NMOS row and above the PMOS row, and SB nearest the NMOS row in the
 gate channel. Without mismatch it gave +2.1 mV at tt, +1.6 mV at ss and +3.1 mV at ff. With the 30
 mismatch samples the mean is +2.0 mV at tt and +1.6 mV at ss, against -2.5 mV and -2.3 mV for the
@@ -205,7 +206,7 @@ Read energy
 -----------
 
 The read testbench at tt, 1.2 V and 27 C, with the four drawn cells extracted, gives the figures
-below. Only the sense amplifier and the comparator differ between the two columns, and every read
+below (``signoff sim``, before on commit 96e027a and after on commit d93f4ff). Only the sense amplifier and the comparator differ between the two columns, and every read
 now meets the specification's 2.5 pJ.
 
 .. list-table::
@@ -250,7 +251,8 @@ The bitline precharge and the column's loads (the column mux, the data line and 
 amplifier) are one block below and left of the column, in the two-row style, with RBL's devices
 nearest the column. RBL, VDD and VSS drop to its top tracks on Metal3. RSN, the copy of the sense
 node, is isolated there, because its coupling to PCH_N lifted RBL by over 20 mV above VDD when the
-precharge ended (hold at 21.5 to 25.5 mV). The bitline and data line carry no estimated wire
+precharge ended (hold at 21.5 to 25.5 mV in replica_col's own configuration, extracted, before commit
+c95a1cf). The bitline and data line carry no estimated wire
 capacitance, since extraction gives it.
 
 The extracted RBL carries 16.8 fF and RWL 15.1 fF. The dummy cell was 23.3 um by 7.9 um before, but
@@ -346,7 +348,8 @@ Core in the macro
 The four cells have their layout in ``[[cell]]`` entries of signoff/phetimedsram.toml, so every macro
 testbench simulates them from their extraction, and the array's bitlines and wordlines carry the wire
 per cell taken from the replica column. The README gives the sign-off figures of the macro with the
-core extracted. The figures below are single ``signoff sim`` runs of the final drawing.
+core extracted. The figures below are single ``signoff sim`` runs of the final drawing on commit
+d93f4ff, with the core extracted.
 
 .. list-table::
    :header-rows: 1

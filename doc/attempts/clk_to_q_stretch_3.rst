@@ -170,7 +170,8 @@ from the replica column's extraction. With this tail and k = 7 the read testbenc
 and -40 C. The tail went back to 1.2 um and k to 4. The read testbench then split at least 111.8 mV at ss
 and 85 C, 110.4 mV at sf and 85 C, 113.5 mV at ss and -40 C and 141.3 mV at ff and -40 C, with a clock to
 Q of 4.38 ns at ss and 85 C. Each figure is from one ``signoff sim`` of the read testbench with the core
-extracted. So this attempt is not in the macro, and the extracted clock to Q at ss and 85 C stands
+extracted, the k = 4 figures on commit 4597eee and the k = 7 and k = 5 figures on the line of work that
+was merged into it. So this attempt is not in the macro, and the extracted clock to Q at ss and 85 C stands
 1.38 ns above the stretch row. Of the 1.14 ns added at that corner, 0.38 ns lies between the RBL crossing
 and SAE, with the tail back at 1.2 um, 0.37 ns in the RBL discharge, where the extracted column adds 16.9 fF of
 wire, and 0.30 ns between SAE and Q, where the drawn sense amplifier's wiring slows the latch and
