@@ -181,3 +181,36 @@ single-cell runs at the kit's corners.
        level of its corner.
      - The read testbench at every corner (rows bl_split and clk_to_q), which prints VSSA's level and
        its value when the selected wordline crosses 0.35 VDD (wake_vssa_mv).
+
+Measured since, on the macro with its core extracted (whole ``.ci/run`` of commit 3f43fa7). After any
+access the footer leaves VSSA at ground, and VSSA climbs back to its level over tens of microseconds, so
+the standby testbench takes its leakage first, from the standby state's operating point, and only then
+wakes the macro and reads back (S3). The 15 um footer leaves VSSA at 9 to 22 mV when the first wordline
+reaches threshold, above the 10 mV aimed at, but every first read after standby splits at least 115 mV
+and meets clock to Q, which is what the level was for (S5). A wider footer pulls the standby level at ff
+below its 0.36 V floor. The plan now holds these rows rather than the 10 mV level. The first read after
+standby draws 3.33 pJ at tt, over the 2.5 pJ of read_energy, because VSSA is pulled down through the
+cells' gate capacitance. The read testbench prints it apart as wake_read_pj, and read_energy judges the
+reads of an awake macro.
+
+A later review of the next steps read the specification, the plan, the landed netlists and the kit's
+Liberty and cell netlists, and found one case that bears on the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Standby at ff, 1.32 V and 85 C with the sequencer counted. Liberty's nearest corner is at -40 C,
+       and two of the kit's reset flops drew 53.5 nA together in a transient at ff, 1.32 V and 85 C.
+       seq.sv synthesised on the kit's typical Liberty (49 cells, 19 flops) drew 560 nA in its standby
+       state on the kit's cell netlists, so the macro is near 3.9 nA a bit against 2.0 nA.
+     - likely miss of the leakage limit once the sequencer is counted
+     - The sequencer's cells are simulated on the kit's cell netlists in the standby testbench and
+       counted in a figure of their own (leak_whole_na_bit, row leakage_whole).
+     - Not built yet. The sequencer's flow and its netlist come with the sequencer's own testbench.

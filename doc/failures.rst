@@ -4,7 +4,7 @@ Design failures
 Each failure met while the macro was designed, with its cause and the fix. Every figure here is from
 the schematic (transistors with junction areas and estimated wire loads), unless its note says that it
 is extracted, as the layout notes do. Each names the testbench and corner that gave it, run one at a
-time with ``signoff sim`` while designing, unless it says otherwise. No figure here is from the model.
+time with ``signoff sim`` while designing, unless it says otherwise. Figures from the model say so.
 
 Post scripts found no waveform
 ------------------------------
@@ -389,3 +389,47 @@ patch of its planted fault, which removes the gate contact line of the layout sc
 its context after the sense amplifier and comparator were redrawn. The patch now carries the new
 context, and in the runs of commits 64da0be and 58b6c19 lvs caught the fault again.
 
+
+Model: a DC sweep's points printed empty
+----------------------------------------
+
+The model's notes come from runs of model/run.py on the corner headers and block netlist that
+``signoff sim`` wrote, the drawn blocks extracted. The model's cell deck sweeps the bitline to two levels and printed each cell's current as an element of
+the swept vector. ngspice expands an indexed vector in ``echo`` to nothing, so the model read none of
+the 200 currents and stopped. Each point is now copied into a scalar before it is printed.
+
+Model: capacitance steps still moving at ss and -40 C
+------------------------------------------------------
+
+The model measures the bitline and RBL capacitance as the charge of a 150 mV or VDD - VREF step. At ss
+and -40 C the current decayed with a time constant near 0.25 ns after the step, as the data line charged
+through the read gate and the sense amplifier's isolation, and 4.6% of the charge was still flowing at
+the end of the window, which the run refuses. The window now ends 1.7 ns after the step, when less than
+0.3% remains, and the leakage before and after the step is taken out of the charge, which matters at
+ff and 85 C.
+
+Model: the comparator's input stepped onto its trip point
+---------------------------------------------------------
+
+The comparator's own input capacitance, taken off RBL's in the comparator deck, was first stepped to
+VREF. With both inputs equal and the tail on, its output drifted and drew current through the gate
+overlap, 4.5% of the charge at the window's end at ss, sf and fs. The step now stops at 80% of the way
+to VREF.
+
+Model: a sense amplifier unresolved at the trip point
+-----------------------------------------------------
+
+At ss and -40 C one of the first cut's 16 amplifiers in the offset deck left Q at 0.52 V in the first trial, at
+0 mV, because its trip point lay within a millivolt of it. An output between 0.2 and 0.8 VDD now
+closes the bracket on that input, since the trip point is there, and the trial runs to 2 ns.
+
+Model: split 20% above the transistors
+--------------------------------------
+
+The first comparison at tt and 1.2 V put the model's split at 168.6 mV against 140.9 mV on the
+transistors' data lines. The model gives the bitline's split, and the data lines carried 90% of it at
+SAE, because DL follows BL0 through the read gate with a lag and the rising wordline kicks BL0 about
+11 mV more than BLB0 through the selected access device. model_split is the bitline split, so the
+transistor read now compares BLB0 - BL0 at SAE (156.2 mV, 8% below the model, which leaves out the
+wordline's rise and these kicks), and the failure chance scales the model's split by the data lines'
+share from the same read.

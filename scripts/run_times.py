@@ -7,12 +7,14 @@ from pathlib import Path
 
 
 def run_times(folder):
-    # a run's command file is written as it starts and its log last touched as it ends
+    # a run's command file is written as it starts and its log last touched as it ends; a deck
+    # leaves run.log, a command testbench command.log
     times = []
-    for command in sorted(Path(folder).rglob("run.log.cmd")):
-        log = command.with_name("run.log")
+    commands = sorted(Path(folder).rglob("run.log.cmd")) + sorted(Path(folder).rglob("command.log.cmd"))
+    for command in commands:
+        log = command.with_name(command.name.removesuffix(".cmd"))
         if not log.is_file():
-            raise ValueError(f"{command}: no run.log beside it")
+            raise ValueError(f"{command}: no {log.name} beside it")
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{log}: older than its command file")

@@ -1,8 +1,10 @@
 * one column of the macro with its own periphery, for the block testbenches col_read and write.
 * Column 0 of the mux holds 16 cells, the accessed row 5 through the 0 V meter VCELL, so the cell's own
 * current can be read. Columns 1 to 3 keep their precharge and wire only. Wire loads follow
-* scripts/gen_netlists.py.
+* scripts/gen_netlists.py. The wire loads are parameters, so that the model's read can put the macro's
+* on it; their defaults are the column testbenches'.
 .subckt column_slice VDD VREF RA3 RA2 RA1 RA0 WLEN RDEN PRE_N CS3 CS2 CS1 CS0 WP WD Q
++ params: cbl=4.8f cwl=4.48f crwl=4.48f csae=5f cpch=6.5f
 XDEC RA3 RA2 RA1 RA0 WLEN RDEN PRE_N STOP WL15 WL14 WL13 WL12 WL11 WL10 WL9 WL8 WL7 WL6 WL5 WL4 WL3 WL2
 + WL1 WL0 RWL WLENI PCH_N VDD 0 rowdec
 
@@ -56,20 +58,20 @@ XSA DL DLB PCH_N SAE Q VDD 0 sense_amp
 XREP RBL RWL PCH_N VDD 0 0 replica_col
 XCMP RBL VREF RDEN RWL WLENI STOP SAE VDD 0 rep_cmp
 
-* wire loads as in the macro
-CBL0 BL0 0 4.8f
-CBLB0 BLB0 0 4.8f
-CBL1 BL1 0 4.8f
-CBLB1 BLB1 0 4.8f
-CBL2 BL2 0 4.8f
-CBLB2 BLB2 0 4.8f
-CBL3 BL3 0 4.8f
-CBLB3 BLB3 0 4.8f
+* wire loads; the defaults are lighter than the macro's 16.9 fF bitlines and 33.6 fF wordlines
+CBL0 BL0 0 {cbl}
+CBLB0 BLB0 0 {cbl}
+CBL1 BL1 0 {cbl}
+CBLB1 BLB1 0 {cbl}
+CBL2 BL2 0 {cbl}
+CBLB2 BLB2 0 {cbl}
+CBL3 BL3 0 {cbl}
+CBLB3 BLB3 0 {cbl}
 CDL DL 0 5f
 CDLB DLB 0 5f
-CWL5 WL5 0 4.48f
-CRWL RWL 0 4.48f
-CPCH PCH_N 0 6.5f
-CSAE SAE 0 5f
+CWL5 WL5 0 {cwl}
+CRWL RWL 0 {crwl}
+CPCH PCH_N 0 {cpch}
+CSAE SAE 0 {csae}
 CSTOP STOP 0 6f
 .ends

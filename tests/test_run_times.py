@@ -3,11 +3,11 @@ import os
 from scripts.run_times import main, run_times
 
 
-def make_run(folder, name, start, end):
+def make_run(folder, name, start, end, log_name="run.log"):
     run = folder / name
     run.mkdir(parents=True)
-    command = run / "run.log.cmd"
-    log = run / "run.log"
+    command = run / f"{log_name}.cmd"
+    log = run / log_name
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(command, (start, start))
@@ -30,6 +30,14 @@ def test_durations_and_longest_in_both_orders(tmp_path, capsys):
     make_run(other, "b/ss", 1000, 1060)
     assert main([str(other)]) == 0
     assert "a/tt" in capsys.readouterr().out
+
+
+def test_command_testbench_counts(tmp_path, capsys):
+    make_run(tmp_path, "deck/tt", 1000, 1060)
+    make_run(tmp_path, "model/tt", 1000, 1090, log_name="command.log")
+    assert sorted(seconds for seconds, _ in run_times(tmp_path)) == [60, 90]
+    (tmp_path / "model/tt/command.log").unlink()
+    assert main([str(tmp_path)]) == 1
 
 
 def test_missing_log_fails(tmp_path):

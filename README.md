@@ -144,11 +144,12 @@ no top cell, or has a top cell without Activ or without any metal makes the scri
 | spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp, array_bias; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
 | rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
 | tb/ | testbench decks; checker64, checker16, read, standby and leak_blocks (standby current of each block on its own supply) are typed out by scripts/gen_benches.py from measure/patterns.py |
+| model/ | the read model: its equations, its block decks and the testbench that prints pfail_bit and split_err_pct (doc/model.rst) |
 | measure/ | the measurements that the post scripts of the testbenches make, and rules.py, the project's own measurement of two layout rules |
 | signoff/ | the configuration, the locked limits and the pending list; one configuration of kind analog for each drawn cell |
 | scripts/draw_core.py | the drawn core: precharge, sense_amp, rep_cmp and replica_col as GDS in build/gds (`make layout`) |
 | scripts/wire_loads.py | the array's bitline and wordline capacitance per cell, taken from the replica column's extraction into spice/wire_loads.txt |
 | scripts/run_times.py | the wall time of every simulator run that signoff left, which `.ci/run` prints |
-| doc/ | the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
+| doc/ | the read model, the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| tests/ | tests of the measurements |
+| tests/ | tests of the measurements and of the model |
