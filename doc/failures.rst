@@ -408,13 +408,15 @@ the end of the window, which the run refuses. The window now ends 1.7 ns after t
 0.3% remains, and the leakage before and after the step is taken out of the charge, which matters at
 ff and 85 C.
 
-Model: the comparator's input stepped onto its trip point
----------------------------------------------------------
+Model: steps onto the comparator's trip point
+---------------------------------------------
 
 The comparator's own input capacitance, taken off RBL's in the comparator deck, was first stepped to
 VREF. With both inputs equal and the tail on, its output drifted and drew current through the gate
-overlap, 4.5% of the charge at the window's end at ss, sf and fs. The step now stops at 80% of the way
-to VREF.
+overlap, 4.5% of the charge at the window's end at ss, sf and fs. The RBL step, with the comparator
+on it, did the same at ff, 1.32 V and 85 C in the whole ``.ci/run`` of commit 86190eb (3.8%), so the
+model gave no figure there and row model_split went unjudged. Both steps now stop at 80% of the way to
+VREF.
 
 Model: a sense amplifier unresolved at the trip point
 -----------------------------------------------------

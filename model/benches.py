@@ -1,10 +1,4 @@
-"""The model's block simulations: their decks, their ngspice runs and the figures read back.
-
-Each deck includes the corner's header and the blocks' netlist that signoff hands the command, so
-the drawn blocks come from their extraction. The spreads come from the kit's mismatch sections, in
-which every instance draws its own mismatch at the header's fixed seed, so N instances in one deck
-are N samples of one run.
-"""
+"""The model's block simulations and the figures read back from them."""
 
 import math
 import re
@@ -56,7 +50,7 @@ def wire_loads(path=ROOT / "spice" / "wire_loads.txt"):
 
 
 def mismatch_header(header_text):
-    """The corner's header with its MOS section swapped for the same corner's mismatch section."""
+    # every instance then draws its own mismatch at the header's seed, so N instances are N samples
     swapped, count = re.subn(r"(cornerMOSlv\.lib\s+)(mos_\w+)", r"\1\2_mismatch", header_text)
     if count != 1:
         raise ModelError(f"the header names the lv MOS section {count} times, not once")
@@ -166,7 +160,9 @@ def read_cells(log, vdd):
 
 def caps_deck(header, netlist, vdd, c_bitline_wire):
     vref = VREF_RATIO * vdd
-    cin_end = vdd - 0.8 * (vdd - vref)
+    # RBL and the comparator's input stop short of VREF, where the comparator would sit at its trip
+    # point and drift
+    rbl_end = vdd - 0.8 * (vdd - vref)
     step = 0.15
     lines = ["model: bitline, RBL, comparator input, SAE and PCH_N capacitance", includes(header, netlist),
              f"Vdd vdd 0 {vdd}", f"Vhigh high 0 {vdd}",
@@ -182,11 +178,10 @@ def caps_deck(header, netlist, vdd, c_bitline_wire):
               "XDLP dl dlb vdd vdd precharge", "XSA dl dlb vdd 0 qa vdd 0 sense_amp",
               f"Cdl dl 0 {C_DATA_LINE}",
               # RBL with the replica column and the comparator, then the comparator alone
-              f"Vrbl rbl 0 PWL(0 {vdd} 0.2n {vdd} 0.7n {vref})", f"Vref vref 0 {vref}",
+              f"Vrbl rbl 0 PWL(0 {vdd} 0.2n {vdd} 0.7n {rbl_end})", f"Vref vref 0 {vref}",
               "XREP rbl 0 vdd vdd 0 0 replica_col",
               "XCMP rbl vref vdd 0 0 stop1 sae1 vdd 0 rep_cmp",
-              # stopped short of VREF, where the comparator would sit at its trip point and drift
-              f"Vcin cin 0 PWL(0 {vdd} 0.2n {vdd} 0.7n {cin_end})",
+              f"Vcin cin 0 PWL(0 {vdd} 0.2n {vdd} 0.7n {rbl_end})",
               "XCMP2 cin vref vdd 0 0 stop2 sae2 vdd 0 rep_cmp",
               # SAE of one sense amplifier, its data lines 50 mV apart
               f"Vsae sae 0 PWL(0 0 0.2n 0 0.3n {vdd})", f"Vd1 d1 0 {vdd}", f"Vd2 d2 0 {vdd - 0.05}",
@@ -196,7 +191,7 @@ def caps_deck(header, netlist, vdd, c_bitline_wire):
               f"Vpcs pcs 0 PWL(0 0 0.2n 0 0.3n {vdd})", "XSA3 d1 d2 pcs 0 q3 vdd 0 sense_amp",
               ".control", "set num_threads=1", "tran 2p 2.4n 0 10p"]
     # the charge of each step less the leakage, taken as the mean of the currents before and after it
-    for source, start, end in (("vbl", vdd, vdd - step), ("vrbl", vdd, vref), ("vcin", vdd, cin_end),
+    for source, start, end in (("vbl", vdd, vdd - step), ("vrbl", vdd, rbl_end), ("vcin", vdd, rbl_end),
                                ("vsae", 0, vdd), ("vpch", 0, vdd), ("vpcs", 0, vdd)):
         lines += [f"meas tran q_{source} integ {source}#branch from=0.1n to=2.4n",
                   f"meas tran a_{source} find {source}#branch at=0.1n",

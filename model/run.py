@@ -1,9 +1,4 @@
-"""The model testbench: block simulations at signoff's corner, then the split and the read failure.
-
-Run by signoff as a command testbench from the project's root. It prints pfail_bit (row read_fail),
-split_err_pct (row model_split) and the figures behind them, and exits non-zero when a simulation,
-a fit or a check on the samples fails.
-"""
+"""The model testbench, run by signoff from the project's root at each corner."""
 
 import math
 import os
