@@ -406,8 +406,7 @@ The bl_split window (100 to 250 mV) and clock to Q (5 ns or less) hold at every 
 of 3 ns is missed at ss_hot and ss_bcs (3.55 to 4.03 ns) and at ff_hot_low, 85 C (3.04 ns). Read
 energy reached 2.72 pJ at ff_wcs, above 2.5 pJ, but its row holds at typical alone. wake_vssa_mv is VSSA
 when the first wordline after standby reaches 0.35 VDD. It stays above 10 mV at every cold point, as the
-open item plan_wake already records for ss at -40 C, and that read's split is 1 to 4% below the later
-reads.
+design review records for ss at -40 C (S5), and that read's split is 1 to 4% below the later reads.
 
 Findings
 --------

@@ -80,7 +80,7 @@ being read, is below zero. For a cell of current I the margin and its spread are
    \sigma_m(I) = \sqrt{\sigma_{os}^2 + \left(s\,\frac{I\, \sigma_T}{C_{BL}}\right)^2}
 
 where s is the data lines' share of the bitline split, DLB - DL over BLB0 - BL0 from the read deck
-(0.90 at tt). The window's spread combines the replica and the comparator, independent of each other:
+(0.89 to 0.92 across the corners). The window's spread combines the replica and the comparator, independent of each other:
 
 .. math::
 
@@ -106,7 +106,10 @@ of several devices acting through a path that is close to linear near the trip p
 is taken both as normal and as log-normal, fitted to the same 200 samples, and the larger failure
 chance of the two is printed. The normal fit always gave the heavier weak tail in the runs below,
 because a log-normal current cannot reach zero. The testbench prints each spread's sample skewness
-(cell_skew, sense_skew, offset_skew) beside its fit.
+beside its fit. In the CI run below the cell current's was 0.07 to 0.09 and the offset's 0.45 to 0.62,
+within about one standard error of zero for 24 samples (0.47). The comparator's delay skews positive
+(0.67 to 0.85), toward long windows, so its short side, which takes split away, is lighter than the
+normal fit.
 
 Each sigma enters at the upper end of its 95% confidence interval for the number of samples drawn,
 from the chi-square distribution of a normal sample's variance (Wilson and Hilferty's approximation).
@@ -120,7 +123,115 @@ The tail
 --------
 
 The printed pfail_bit extrapolates. The most extreme of 200 samples lies near 2.8 sigma, and of 24
-near 2 sigma, while 1e-9 a bit is 6.0 sigma and the printed figures stand at 12 to 14 sigma (pfail_sigma).
+near 2 sigma, while 1e-9 a bit is 6.0 sigma and the printed figures stand at 11.4 to 13.3 sigma (pfail_sigma).
 Everything beyond the samples is the assumed shape of each spread, with each sigma at its upper bound.
-The margin is wide enough that a sigma half again as large as its upper bound still leaves the
-failure chance far below 1e-9.
+Every spread half again as wide as its upper bound would take the worst corner from 11.4 to about
+7.6 sigma, near 1e-14.
+
+At each corner
+--------------
+
+From the whole ``.ci/run`` of commit 50f4247. The first five rows are at 1.08 V, where read_fail is
+judged, and the last two at the corners' own supply, where model_split is judged with the rest. At ss,
+sf and fs the own supply is 1.08 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 9 9 10 10 10 10 10 10
+
+   * - Corner
+     - VDD (V)
+     - I_cell (uA)
+     - sigma (%)
+     - C_BL, C_RBL (fF)
+     - t_replica, t_sense (ns)
+     - offset mean, sigma (mV)
+     - model split (mV)
+     - transistors (mV)
+     - pfail_bit
+   * - tt, 27 C
+     - 1.08
+     - 6.66
+     - 2.99
+     - 50.7, 50.2
+     - 0.511, 0.687
+     - 2.8, 7.3
+     - 157.2
+     - 146.2 (7.5%)
+     - 6.6e-32
+   * - ss, -40 C
+     - 1.08
+     - 6.44
+     - 3.37
+     - 50.8, 50.3
+     - 0.529, 0.729
+     - -0.2, 7.7
+     - 159.7
+     - 150.8 (5.8%)
+     - 1.7e-30
+   * - ff, 85 C
+     - 1.08
+     - 6.70
+     - 2.70
+     - 50.8, 50.3
+     - 0.510, 0.657
+     - 4.6, 7.0
+     - 154.0
+     - 140.8 (9.4%)
+     - 3.7e-33
+   * - sf, -40 C
+     - 1.08
+     - 7.26
+     - 3.22
+     - 50.6, 49.9
+     - 0.465, 0.635
+     - 1.7, 7.2
+     - 157.8
+     - 148.1 (6.5%)
+     - 2.8e-33
+   * - fs, 85 C
+     - 1.08
+     - 6.13
+     - 2.79
+     - 50.9, 50.4
+     - 0.559, 0.734
+     - 3.8, 7.4
+     - 155.6
+     - 142.9 (9.0%)
+     - 1.9e-30
+   * - tt, 27 C
+     - 1.20
+     - 8.38
+     - 2.97
+     - 50.6, 50.2
+     - 0.451, 0.568
+     - 4.6, 7.1
+     - 168.6
+     - 156.2 (8.0%)
+     - 7.9e-37
+   * - ff, 85 C
+     - 1.32
+     - 9.81
+     - 2.73
+     - 50.6, 50.6
+     - 0.428, 0.500
+     - 6.9, 7.1
+     - 180.1
+     - 164.6 (9.4%)
+     - 9.1e-41
+
+The model's split lies 6 to 9% above the transistors' at every point. The model leaves out the
+wordline's rise, over which the long access device conducts only part of its current, and the kick
+of the rising wordline onto BL0 through the selected access device. The replica sees the same rise,
+which is why the error stays this small. The comparator deck's delay lies within 2.3% of the
+transistor read's crossing-to-SAE time at every point.
+
+In the planted fault, dummy cells 4 to 7 have their wordlines on RWL as well, so eight cells discharge
+RBL. The model, which takes k = 4, kept its split while the transistors' fell to 117.8 to 129.2 mV,
+and split_err_pct rose to 24.2% at ss and up to 39.4% at ff, against the 15% of model_split.
+
+The transistor read runs the column slice of the block testbenches with the macro's loads. The
+column testbenches keep lighter ones (4.8 fF a bitline, 4.48 fF a wordline). A copy of the write
+testbench with the macro's loads gave 0.19, 0.34 and 0.38 ns for precharge_order at ff, fs and sf
+(``signoff sim``, drawn blocks extracted), against 0.17 ns at ff with the lighter loads, and wrote
+both values at all three.

@@ -36,17 +36,17 @@ through d_cosim and Verilator. Everything else is transistors.
 
 ## Results
 
-The figures come from `signoff run signoff/phetimedsram.toml` in a whole `.ci/run` of commit a7b7730 on a
-fresh clone, with the standby row from `signoff sim` of the standby testbench at ff on commit 9828c59
-(the commit that moved it to reltol 2e-3, after the CI run's standby testbench read a bit wrong at
-5e-3). In every macro testbench the drawn core (replica column, comparator, sense amplifiers and
-precharges) is simulated from its extraction, and the array's bitlines and wordlines carry the wire per
-cell taken from the replica column's extraction. The cells, row decoder, column mux, bias and the
-sequencer's kit buffers are schematic, and the sequencer runs in d_cosim. signoff labels these rows
-"met on the schematic" because part of the netlist has no layout. rsnm is the cell's schematic alone.
-No figure is from the model, which is not built. Clock to Q, split and energy are the worst of every
-read of the read testbench at each corner and both temperature ends. The mismatch rows ran 30
-fixed-seed samples at each corner.
+The figures come from `signoff run signoff/phetimedsram.toml` in a whole `.ci/run` of commit 50f4247 on
+a fresh clone with an empty HOME. In every macro testbench the drawn core (replica column, comparator,
+sense amplifiers and precharges) is simulated from its extraction, and the array's bitlines and
+wordlines carry the wire per cell taken from the replica column's extraction. The cells, row decoder,
+column mux, bias and the sequencer's kit buffers are schematic, and the sequencer runs in d_cosim.
+signoff labels these rows "met on the schematic" because part of the netlist has no layout. rsnm is
+the cell's schematic alone. Clock to Q, split and energy are the worst of every read of the read
+testbench at each corner and both temperature ends. The mismatch rows ran 30 fixed-seed samples at each
+corner. read_fail and model_split are the model's (doc/model.rst), from block simulations that it runs
+itself with the drawn blocks extracted, and model_split compares it with a column read on the same
+netlist.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -59,7 +59,8 @@ fixed-seed samples at each corner.
 | rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.5 mV | fs | schematic cell | met |
 | leakage, standby.leak_na_bit | 2 nA or less | 1.80 nA | ff | core extracted | met |
 | read_energy, read.read_pj | 2.5 pJ or less | 2.36 pJ | tt, 27 C | core extracted | met |
-| read_fail, model_split | | not built | | | open |
+| read_fail, model.pfail_bit | 1e-9 a bit or less at 1.08 V | 1.9e-30 (11.4 sigma) | fs | model | met |
+| model_split, model.split_err_pct | 15% or less | 9.4% (180.1 mV against 164.6 mV) | ff | model against column read, core blocks extracted | met |
 | seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route | | not built | | | open |
 | retention, read.retention_bits (own row) | 8 bits | 8 at every corner and both temperature ends | | core extracted | met |
 | precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.17 ns | ff | column slice, schematic | met |
@@ -83,21 +84,18 @@ In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32
 at ss and -40 C (read.vssa_standby_mv in the CI run). The first read after standby draws more energy
 than an awake read, because VSSA is pulled back down through the cells' gate capacitance, and the read
 testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of
-read_energy). signoff/pending lists this and every other open item with its reason. The CI run ended
-in SIGNOFF FAIL for the macro configuration, on the standby testbench's read-back at ff, and in SIGNOFF
-FAIL for the precharge configuration, whose planted layout fault no longer applied to the layout
-script; both are mended in the commits after it. The other drawn cells ended in SIGNOFF PASS.
+read_energy, which judges the reads of an awake macro). The macro configuration ended in SIGNOFF OPEN,
+open only on the sequencer's rows, which are not built yet, and both planted faults of the macro were
+caught. The four drawn cells ended in SIGNOFF PASS. signoff/pending lists every open item with its
+reason.
 
 ### Cost of the sign-off
 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
-The CI run above took 148 CPU-minutes and 1,716 s on 8 cores, and its longest run, checker64 at tt,
-27.0 minutes, over the project's line of 20 minutes a run, which signoff/pending lists. The runs of
-commits 64da0be and 58b6c19, with the same rows, took 154 and 161 CPU-minutes and 1,798 and 1,773 s,
-with checker64 at 27.9 and 27.5 minutes. Three other simulations shared the machine for the last eight
-minutes of the first of them. So the total now lies on both sides of the line of 150 CPU-minutes. doc/cpu.rst
-compares each testbench with its budget.
+The CI run above took 114 CPU-minutes of sign-off and 1,237 s on 8 cores, against the lines of 190
+CPU-minutes in all and 30 minutes a run, and its longest run, checker64 at tt, took 18.5 minutes.
+doc/cpu.rst compares each testbench with its budget.
 
 ## Running it
 
@@ -110,8 +108,8 @@ Both commands set up everything they need on a fresh machine with the tools belo
 
 `make macro` installs the Python packages of requirements.txt, builds the sequencer's d_cosim library
 (`make cosim`) and the drawn core (`make layout`), and runs the checker64 testbench at tt through
-`signoff sim`. It takes about 25 minutes on one core (27.0 minutes in the CI run above, beside seven other
-runs). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
+`signoff sim`. It takes about 20 to 28 minutes on one core (18.5 minutes in the CI run above, beside seven other
+runs, and 27.9 minutes in the whole `.ci/run` of commit 3f43fa7). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
 whole sign-off, as CI does.
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`,
