@@ -206,10 +206,11 @@ Liberty and cell netlists, and found one case that bears on the design as it sta
      - Fix
      - Covered by
    * - B1
-     - Standby at ff, 1.32 V and 85 C with the sequencer counted. Liberty's nearest corner is at -40 C,
-       and two of the kit's reset flops drew 53.5 nA together in a transient at ff, 1.32 V and 85 C.
+     - Standby at ff, 1.32 V and 85 C with the sequencer counted. Liberty's nearest corner is at -40 C.
+       In the reviewer's own transients on the kit's cell netlists (schematic, not the project's
+       testbenches), two of the kit's reset flops drew 53.5 nA together at ff, 1.32 V and 85 C, and
        seq.sv synthesised on the kit's typical Liberty (49 cells, 19 flops) drew 560 nA in its standby
-       state on the kit's cell netlists, so the macro is near 3.9 nA a bit against 2.0 nA.
+       state, so the macro is near 3.9 nA a bit against 2.0 nA.
      - likely miss of the leakage limit once the sequencer is counted
      - The sequencer's cells are simulated on the kit's cell netlists in the standby testbench and
        counted in a figure of their own (leak_whole_na_bit, row leakage_whole).

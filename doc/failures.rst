@@ -393,8 +393,9 @@ context, and in the runs of commits 64da0be and 58b6c19 lvs caught the fault aga
 Model: a DC sweep's points printed empty
 ----------------------------------------
 
-The model's notes come from runs of model/run.py on the corner headers and block netlist that
-``signoff sim`` wrote, the drawn blocks extracted. The model's cell deck sweeps the bitline to two levels and printed each cell's current as an element of
+The model's notes come from runs of model/run.py, made while commit 86190eb was being built, on the
+corner headers and block netlist that ``signoff sim`` wrote, with the drawn blocks extracted and the
+cells, row decoder and column mux schematic. The model's own figures say so. The model's cell deck sweeps the bitline to two levels and printed each cell's current as an element of
 the swept vector. ngspice expands an indexed vector in ``echo`` to nothing, so the model read none of
 the 200 currents and stopped. Each point is now copied into a scalar before it is printed.
 

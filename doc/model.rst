@@ -80,7 +80,7 @@ being read, is below zero. For a cell of current I the margin and its spread are
    \sigma_m(I) = \sqrt{\sigma_{os}^2 + \left(s\,\frac{I\, \sigma_T}{C_{BL}}\right)^2}
 
 where s is the data lines' share of the bitline split, DLB - DL over BLB0 - BL0 from the read deck
-(0.89 to 0.92 across the corners). The window's spread combines the replica and the comparator, independent of each other:
+(0.89 to 0.92 across the corners in the CI run below). The window's spread combines the replica and the comparator, independent of each other:
 
 .. math::
 
@@ -131,7 +131,10 @@ Every spread half again as wide as its upper bound would take the worst corner f
 At each corner
 --------------
 
-From the whole ``.ci/run`` of commit 50f4247. The first five rows are at 1.08 V, where read_fail is
+From the whole ``.ci/run`` of commit 50f4247. The last three columns before pfail_bit are the
+model's, and "transistors" is the read deck's bitline split (column slice with the precharge, sense
+amplifier, comparator and replica column extracted, and the cells, row decoder and column mux
+schematic), with the model's error beside it. The first five rows are at 1.08 V, where read_fail is
 judged, and the last two at the corners' own supply, where model_split is judged with the rest. At ss,
 sf and fs the own supply is 1.08 V.
 
@@ -226,12 +229,13 @@ of the rising wordline onto BL0 through the selected access device. The replica 
 which is why the error stays this small. The comparator deck's delay lies within 2.3% of the
 transistor read's crossing-to-SAE time at every point.
 
-In the planted fault, dummy cells 4 to 7 have their wordlines on RWL as well, so eight cells discharge
+In the planted fault, rerun by the same CI run's fault check, dummy cells 4 to 7 have their wordlines on RWL as well, so eight cells discharge
 RBL. The model, which takes k = 4, kept its split while the transistors' fell to 117.8 to 129.2 mV,
 and split_err_pct rose to 24.2% at ss and up to 39.4% at ff, against the 15% of model_split.
 
 The transistor read runs the column slice of the block testbenches with the macro's loads. The
 column testbenches keep lighter ones (4.8 fF a bitline, 4.48 fF a wordline). A copy of the write
 testbench with the macro's loads gave 0.19, 0.34 and 0.38 ns for precharge_order at ff, fs and sf
-(``signoff sim``, drawn blocks extracted), against 0.17 ns at ff with the lighter loads, and wrote
+(``signoff sim`` on the tree of commit 86190eb, the drawn blocks extracted and the cells, row
+decoder and column mux schematic), against 0.17 ns at ff with the lighter loads in the same runs, and wrote
 both values at all three.
