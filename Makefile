@@ -3,7 +3,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/phetimedsram.toml
 
-.PHONY: all setup cosim layout picture generated check-generated test macro signoff clean
+.PHONY: all setup cosim layout picture generated check-generated test macro march signoff clean
 
 all: cosim check-generated layout
 
@@ -45,7 +45,7 @@ check-generated: layout
 	$(PYTHON) scripts/gen_benches.py build/generated
 	diff -r -q build/generated/spice/array.sp spice/array.sp
 	diff -r -q build/generated/spice/phetimedsram.sp spice/phetimedsram.sp
-	for bench in checker64 checker16 read standby leak_blocks; do \
+	for bench in checker64 checker16 read standby leak_blocks march march_gear; do \
 		diff -q build/generated/tb/$$bench.sp tb/$$bench.sp || exit 1; done
 
 test: setup
@@ -54,6 +54,11 @@ test: setup
 # the main job: the whole macro at typical, all 64 words
 macro: setup cosim layout
 	signoff sim $(CONFIG) checker64 --corner tt
+
+# March C- over all 64 words on the extracted core, outside CI; the record goes to doc/march/
+CORNER ?= tt
+march: setup cosim layout
+	$(PYTHON) scripts/march.py $(CORNER)
 
 signoff: setup all
 	signoff run $(CONFIG)

@@ -43,19 +43,20 @@ def count_bits(waves, sequence, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("sequence", choices=["checker64", "checker16"])
-    parser.add_argument("--waves", default=default_waves("checker.dat"))
+    parser.add_argument("sequence", choices=["checker64", "checker16", "march"])
+    parser.add_argument("--waves")
     parser.add_argument("--vdd")
     args = parser.parse_args(argv)
     try:
+        waves_file = args.waves or default_waves("march.dat" if args.sequence == "march" else "checker.dat")
         vdd = supply_vdd(args.vdd)
         sequence = patterns.SEQUENCES[args.sequence]()
-        waves = read_waves(args.waves, [f"v(q{bit})" for bit in range(patterns.BITS)] + ["v(clk)"])
+        waves = read_waves(waves_file, [f"v(q{bit})" for bit in range(patterns.BITS)] + ["v(clk)"])
         good, wrong = count_bits(waves, sequence, vdd)
     except WaveError as error:
         print(f"checker: {error}", file=sys.stderr)
         return 1
-    for cycle, address, bit, level in wrong[:16]:
+    for cycle, address, bit, level in wrong:
         print(f"wrong: cycle {cycle} address {address} bit {bit} Q at {level:.3f} V")
     print(f"bits_ok = {good}")
     return 0

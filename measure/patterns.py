@@ -44,6 +44,19 @@ def checker16():
     return sequence + [Access("idle")]
 
 
+def march_c_minus():
+    # March C- with a solid background: up(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); up(r0)
+    up = list(range(WORDS))
+    down = up[::-1]
+    zero, one = 0x0, (1 << BITS) - 1
+    sequence = [Access("write", word, zero) for word in up]
+    for order, before, after in ((up, zero, one), (up, one, zero), (down, zero, one), (down, one, zero)):
+        for word in order:
+            sequence += [Access("read", word, before), Access("write", word, after)]
+    sequence += [Access("read", word, zero) for word in up]
+    return sequence + [Access("idle")]
+
+
 READ_WORD_A = address(5, 1)
 READ_WORD_B = address(10, 2)
 READ_ROW0 = address(0, 3)
@@ -121,6 +134,7 @@ SEQUENCES = {
     "checker16": checker16,
     "read": read_sequence,
     "standby": standby_sequence,
+    "march": march_c_minus,
 }
 
 

@@ -17,20 +17,23 @@ MAX_STEP_PS = 1000
 # across the rise of SAE with the extracted sense amplifier, and its latch settled the wrong way. At
 # 2e-3 those steps are 90 to 130 ps at tt and the reads come out right. The standby testbench reads its
 # words back too, and at 5e-3 it read a bit wrong at ff, so it runs at 2e-3 as well.
-RELTOL = {"checker64": 2e-3, "checker16": 2e-3, "read": 1e-3, "standby": 2e-3}
-WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat"}
+RELTOL = {"checker64": 2e-3, "checker16": 2e-3, "read": 1e-3, "standby": 2e-3, "march": 2e-3}
+WAVE_FILE = {"checker64": "checker.dat", "checker16": "checker.dat", "read": "read.dat", "standby": "standby.dat",
+             "march": "march.dat"}
 
 TITLE = {
     "checker64": "phetimedsram checker64: checkerboard in all 64 words at 50 MHz",
     "checker16": "phetimedsram checker16: checkerboard and inverse in one word a row, every column select",
     "read": "phetimedsram read: clock to Q, bitline split and read energy",
     "standby": "phetimedsram standby: leakage a bit at the array ground's standby level, and retention",
+    "march": "phetimedsram march: March C- over all 64 words at 50 MHz",
 }
 
 # nodes each bench writes for its post script
 PROBES = {
     "checker64": ["v(clk)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"],
     "checker16": ["v(clk)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"],
+    "march": ["v(clk)", "v(q3)", "v(q2)", "v(q1)", "v(q0)"],
     "read": ["v(clk)", "v(q3)", "v(q2)", "v(q1)", "v(q0)", "i(vdd)", "v(xdut.vssa)", "v(xdut.awake)",
              "v(xdut.wlen)", "v(xdut.wl0)",
              "v(xdut.wl15)", "v(xdut.rwl)", "v(xdut.rbl)", "v(vref)", "v(xdut.sae)", "v(xdut.stop)",
@@ -247,9 +250,26 @@ def leak_deck():
     return "\n".join(out) + "\n"
 
 
+# Trap can stop a long run with "timestep too small", so the march has a gear copy that its make
+# target falls back to. Gear with a 200 ps maximum step ran a March C- through at ss and 85 C.
+GEAR_MAX_STEP_PS = 200
+
+
+def gear_deck(name):
+    text = deck(name)
+    trap = f".option method=trap klu reltol={RELTOL[name]:g} noopiter"
+    step = f" 0 {MAX_STEP_PS}p\n"
+    if trap not in text or text.count(step) != 1:
+        raise ValueError(f"{name}: the deck's option or tran line has changed")
+    text = text.replace(trap, ".option method=gear klu reltol=1e-3 noopiter")
+    text = text.replace(step, f" 0 {GEAR_MAX_STEP_PS}p\n")
+    return text.replace(TITLE[name], TITLE[name] + ", gear", 1)
+
+
 def main(root):
     for name in patterns.SEQUENCES:
         (Path(root) / "tb" / f"{name}.sp").write_text(deck(name))
+    (Path(root) / "tb" / "march_gear.sp").write_text(gear_deck("march"))
     (Path(root) / "tb" / "leak_blocks.sp").write_text(leak_deck())
 
 

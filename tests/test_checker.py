@@ -82,3 +82,31 @@ def test_no_supply_fails(tmp_path, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     code = checker.main(["checker16", "--waves", str(make(tmp_path, "checker16"))])
     assert code != 0
+
+
+def test_march_reads_what_was_written():
+    memory = {}
+    directions = []
+    for access in patterns.march_c_minus()[:-1]:
+        if access.op == "write":
+            memory[access.address] = access.data
+        else:
+            assert memory[access.address] == access.data
+            directions.append(access.address)
+    assert len(directions) == 5 * patterns.WORDS
+    # elements 3 and 4 run down the addresses
+    assert directions[2 * patterns.WORDS:2 * patterns.WORDS + 2] == [63, 62]
+    assert directions[:2] == [0, 1]
+
+
+def test_march_all_bits_right(tmp_path, capsys):
+    code, out = run(capsys, make(tmp_path, "march"), "march")
+    assert code == 0 and bits_ok(out) == 1280
+
+
+def test_march_one_wrong_bit_is_listed(tmp_path, capsys):
+    sequence = patterns.march_c_minus()
+    cycle = [i for i, a in enumerate(sequence) if a.op == "read"][200]
+    code, out = run(capsys, make(tmp_path, "march", flip=(cycle, 1)), "march")
+    assert code == 0 and bits_ok(out) == 1279
+    assert f"wrong: cycle {cycle} address {sequence[cycle].address} bit 1" in out
