@@ -45,7 +45,7 @@ check-generated: layout
 	$(PYTHON) scripts/gen_benches.py build/generated
 	diff -r -q build/generated/spice/array.sp spice/array.sp
 	diff -r -q build/generated/spice/phetimedsram.sp spice/phetimedsram.sp
-	for bench in checker64 checker16 read standby leak_blocks march march_gear; do \
+	for bench in checker64 checker16 read standby leak_blocks march march_gear read_period; do \
 		diff -q build/generated/tb/$$bench.sp tb/$$bench.sp || exit 1; done
 
 test: setup

@@ -266,10 +266,26 @@ def gear_deck(name):
     return text.replace(TITLE[name], TITLE[name] + ", gear", 1)
 
 
+# the read testbench at the shortest clock period that the datasheet gives (scripts/min_period.py)
+DATASHEET_PERIOD_NS = 10.0
+
+
+def period_deck(period_ns):
+    # inputs still change on the falling edge, half a period ahead of the rising one
+    saved = patterns.PERIOD_NS, globals()["SETUP_NS"]
+    patterns.PERIOD_NS = period_ns
+    globals()["SETUP_NS"] = period_ns / 2
+    try:
+        return deck("read").replace(TITLE["read"], f"{TITLE['read']}, at a {period_ns:g} ns clock period", 1)
+    finally:
+        patterns.PERIOD_NS, globals()["SETUP_NS"] = saved
+
+
 def main(root):
     for name in patterns.SEQUENCES:
         (Path(root) / "tb" / f"{name}.sp").write_text(deck(name))
     (Path(root) / "tb" / "march_gear.sp").write_text(gear_deck("march"))
+    (Path(root) / "tb" / "read_period.sp").write_text(period_deck(DATASHEET_PERIOD_NS))
     (Path(root) / "tb" / "leak_blocks.sp").write_text(leak_deck())
 
 
