@@ -5,14 +5,13 @@
 * include this file from the deck rather than listing it as a library cell, because signoff
 * substitutes $ROOT only in decks and the files they include
 
-* delays from sg13g2_stdcell_slow_1p08V_125C.lib at 97 ps input slew
-*   dfrbp_1 clock to Q, 0.35 ns into 5 fF (RA, CS, WD, AWAKE) and 0.38 ns into 12 fF (toggle flops)
-*   xor2_1, 0.19 ns into 5 fF
-*   inv_1 clocking the falling-edge flops, 0.10 ns into 10 fF
-* d_cosim gives the 0.35 ns flop less half of the 0.1 ns dac ramp, and the strobe buffers add the
-* rest of 0.57 ns after a rising edge (flop and XOR) and of 0.67 ns after a falling edge (inverter,
-* flop and XOR)
-* the adc bridges add 1 ps, because the Liberty arcs start at the clock pin
+* delays from the routed design of flow/seq at the slow Liberty corner (1.08 V, 125 C) with the
+* 5% late derate, as printed by scripts/seq_flow.py: the d_cosim delay is cosim_delay_ns, and the
+* strobe gate's rise and fall delays are strobe_rise_delay_ns and strobe_fall_delay_ns
+* they bring the buses (RA, CS, WD) and the strobes to the output buffers at their latest routed
+* arrival after the clock edge, with the 1 ps adc bridge and half the 0.1 ns dac ramp taken off
+* the strobes rise 0.18 ns after the buses here. c2_margin_ns of the same script holds the earliest
+* strobe against the latest bus
 * setup and hold are not modelled, so inputs must not move near a clock edge
 
 * input bridges
@@ -25,13 +24,13 @@ ain [%vd(CLK VSS) %vd(RSTN VSS) %vd(CE VSS) %vd(WE VSS) %vd(A5 VSS) %vd(A4 VSS) 
 aseq [clk_d rstn_d ce_d we_d a5_d a4_d a3_d a2_d a1_d a0_d d3_d d2_d d1_d d0_d]
 + [awake_d pre_n_q wlen_q rden_q wp_q ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
 + seq_logic
-.model seq_logic d_cosim(simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.30n)
+.model seq_logic d_cosim(simulation="$ROOT/build/cosim/seq_cosim.so" delay=0.681n)
 
 * strobe gates; PRE_N is the same signal as WLEN, so it takes WLEN's gate and buffer
 awlen wlen_q wlen_d seq_strobe
 arden rden_q rden_d seq_strobe
 awp wp_q wp_d seq_strobe
-.model seq_strobe d_buffer(rise_delay=0.22n fall_delay=0.32n input_load=0)
+.model seq_strobe d_buffer(rise_delay=0.179n fall_delay=0.127n input_load=0)
 
 * output bridges
 aout [awake_d wlen_d rden_d wp_d ra3_d ra2_d ra1_d ra0_d cs3_d cs2_d cs1_d cs0_d wd3_d wd2_d wd1_d wd0_d]
