@@ -212,6 +212,31 @@ leak_blocks at ff then found the standby level pulled down to 291 mV, below its 
 stays at 15 um with a faster driver, which gives 13.2 mV and costs the first read 4% of its split
 (192.6 against 201 mV). This stays listed in signoff/pending.
 
+Sequencer's standard cells over the standby budget
+--------------------------------------------------
+
+The standby testbench now holds the sequencer as the kit cells of its routed netlist
+(spice/seq_cells.sp, typed out by scripts/seq_netlist.py from the stock flow's 6_final.v), on a supply
+of its own and in its standby state. At ff, 1.32 V and 85 C its 93 cells drew 905 nA against 462 nA for
+the rest of the macro, which gives 5.34 nA a bit (leak_whole_na_bit) against the 2.0 nA limit. A run of
+the cells alone, made outside the project's testbenches and not kept, put 390 nA in the 19 reset flops,
+271 nA in the flow's 41 buffers (30 on the ports, 7 in the clock tree and 4 from placement) and 245 nA
+in the other 33 cells. Yosys's own netlist on the typical Liberty, with 50 cells and no port buffers,
+drew 566 nA in the same testbench. The output buffers of the sequencer's d_cosim model stay on the
+macro supply, so the drivers of its outputs are counted twice, by about 100 nA (leak_buffers_na in
+leak_blocks). This is not fixed. The row leakage_whole stays open in signoff/pending.
+
+Sequencer's supply current ringing under trap
+---------------------------------------------
+
+After the sequencer's cells took their clock edge, the current of their supply alternated by about
+0.1 mA from one time point to the next under trap, and the macro's reset release at 5 ns, whose
+breakpoint starts a backward Euler step, cut this only to 60 nA. The clock source of the cells now
+holds two points without a change, at 6 and 7 ns, and the ringing was below 0.2 nA across the window
+(905 nA, as under gear, for 28 more time points). The standby post script voids a sequencer current
+with any sample more than 2% from its mean. leak_blocks runs gear and is averaged over the last 10 ns
+by time, because the cells' edges crowd the time points into the first nanoseconds.
+
 Layout: unequal wiring on the sense nodes
 -----------------------------------------
 

@@ -19,6 +19,14 @@ LEVEL_FLOOR_V = 0.05
 # above this fraction of VDD the cells could not hold, so the level is not believed
 LEVEL_CEILING = 0.8
 
+# Trap rings on a supply's current after its cells switch, until breakpoints damp it, so every sample
+# of the sequencer's current in the window must lie this close to its mean.
+SEQ_SETTLED = 0.02
+
+# outputs of the sequencer's standard cells, in the order of rtl/seq.sv, all low in standby
+SEQ_OUTPUTS = ["pre_n", "wlen", "rden", "wp", "awake", "ra3", "ra2", "ra1", "ra0", "cs3", "cs2", "cs1", "cs0",
+               "wd3", "wd2", "wd1", "wd0"]
+
 
 def preset_cells():
     """Probed cells of the preset words: (q node, qb node, bit)."""
@@ -67,6 +75,37 @@ def window_figures(waves, vdd):
     return float(np.mean(vssa[mask])), average * 1e9 / (patterns.WORDS * patterns.BITS)
 
 
+def seq_figure(waves, vdd):
+    """Current of the sequencer's standard cells across the leakage window, in nA."""
+    time = waves["time"]
+    start, end = (t * 1e-9 for t in patterns.STANDBY_WINDOW_NS)
+    mask = (time >= start) & (time <= end)
+    if np.count_nonzero(mask) < 2:
+        raise WaveError("too few points in the leakage window")
+
+    # standby state: released from reset, clocked once, then the clock stopped low
+    clock, reset = waves["v(seq_clk)"], waves["v(seq_rstn)"]
+    before = time < start
+    rises = np.count_nonzero((clock[:-1] < vdd / 2) & (clock[1:] >= vdd / 2) & (reset[1:] > vdd / 2) & before[1:])
+    if rises != 1:
+        raise WaveError(f"the sequencer's cells saw {rises} rising clock edges out of reset before the window, not one")
+    if np.max(clock[mask]) > 0.1 * vdd or np.min(reset[mask]) < 0.9 * vdd:
+        raise WaveError("the sequencer's clock is not low, or its reset not released, across the leakage window")
+    for name in SEQ_OUTPUTS:
+        if np.max(waves[f"v(seq_{name})"][mask]) > 0.1 * vdd:
+            raise WaveError(f"the sequencer's {name.upper()} is not low across the leakage window")
+
+    current = -waves["i(vseq)"][mask]
+    average = float(np.trapezoid(current, time[mask]) / (time[mask][-1] - time[mask][0]))
+    if average <= 0:
+        raise WaveError(f"the sequencer's supply delivers {average * 1e9:.3g} nA, not a leakage")
+    spread = float(np.max(np.abs(current - average)))
+    if spread > SEQ_SETTLED * average:
+        raise WaveError(f"the sequencer's current strays {spread * 1e9:.3g} nA from its mean of "
+                        f"{average * 1e9:.4g} nA in the window, so it is not settled and the figure is void")
+    return average * 1e9
+
+
 def read_back(waves, sequence, vdd):
     """Bits of the reads after the standby that came back right; any other wrong read is an error."""
     edges = clock_edges(waves, vdd, len(sequence))
@@ -102,16 +141,20 @@ def main(argv=None):
     names = ["v(clk)", "i(vdd)", "v(xdut.vssa)", "v(xdut.awake)", "v(xdut.rden)", "v(xdut.wlen)"]
     names += [f"v(q{bit})" for bit in range(patterns.BITS)]
     names += [node for cell in preset_cells() for node in cell[:2]]
+    names += ["i(vseq)", "v(seq_clk)", "v(seq_rstn)"] + [f"v(seq_{name})" for name in SEQ_OUTPUTS]
     try:
         vdd = supply_vdd(args.vdd)
         waves = read_waves(args.waves, names)
         level, leakage = window_figures(waves, vdd)
+        sequencer = seq_figure(waves, vdd)
         retained = read_back(waves, patterns.standby_sequence(), vdd)
     except WaveError as error:
         print(f"standby: {error}", file=sys.stderr)
         return 1
     print(f"vssa_mv = {level * 1e3:.4g}")
     print(f"leak_na_bit = {leakage:.4g}")
+    print(f"leak_seq_na = {sequencer:.4g}")
+    print(f"leak_whole_na_bit = {leakage + sequencer / (patterns.WORDS * patterns.BITS):.4g}")
     print(f"retention_bits = {retained}")
     return 0
 

@@ -16,7 +16,9 @@ module seq (
 );
 
   // each strobe is the XOR of a rising-edge toggle flop and its falling-edge copy, so only one
-  // XOR input moves at a time and the strobe rises a gate after the address registers settle
+  // XOR input moves at a time and the strobe rises a gate after the address registers settle.
+  // A reset clears a toggle and its copy together; on the routed cells that left no pulse on a
+  // strobe (tb/seq_reset_glitch.sp)
   logic access_rise, access_fall;
   logic read_rise, read_fall;
   logic write_rise, write_fall;

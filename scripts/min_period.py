@@ -2,6 +2,7 @@
 """Runs the read testbench at shorter clock periods, at one corner, and prints which periods pass."""
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -15,6 +16,7 @@ from measure import patterns  # noqa: E402
 
 CONFIG = "signoff/phetimedsram.toml"
 DECK = ROOT / "tb" / "read_period.sp"
+NUMBER = r"\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
 def run(period_ns, corner, temp):
@@ -25,9 +27,13 @@ def run(period_ns, corner, temp):
     started = time.time()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    tcq = [float(line.split("=")[1]) for line in output.splitlines()
-           if line.strip().startswith("tcq_ns") and "=" in line]
-    return result.returncode, time.time() - started, tcq, output
+    return result.returncode, time.time() - started, clock_to_q(output), output
+
+
+def clock_to_q(output):
+    # signoff sim prints a range, tcq_ns=LOW..HIGH, or one value, and none when the post script failed
+    return [float(value) for found in re.findall(rf"\btcq_ns=({NUMBER})(?:\.\.({NUMBER}))?", output)
+            for value in found if value]
 
 
 def main(argv=None):

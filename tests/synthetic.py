@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure import patterns
+from measure.standby import SEQ_OUTPUTS
 
 STEP = 20e-12
 
@@ -112,11 +113,14 @@ def read_waves(sequence, vdd, tcq=2e-9, split=0.15, late_bit=None, swap_bit=None
     return columns
 
 
-def standby_waves(vdd, level=0.4, tail=128e-9, drift=0.0, window_edge=False, awake_end=False, flip=None):
+def standby_waves(vdd, level=0.4, tail=128e-9, drift=0.0, window_edge=False, awake_end=False, flip=None,
+                  seq_tail=560e-9):
     """Waveforms of the standby testbench. The macro stands by at level until the first edge, with
     tail drawn from VDD, and VSSA moves by drift across the run's first 20 ns; each access draws 1 mA
     for a nanosecond and holds VSSA at 0. The preset words' cells hold their data throughout.
-    window_edge adds a clock pulse inside the leakage window; awake_end leaves AWAKE high."""
+    window_edge adds a clock pulse inside the leakage window; awake_end leaves AWAKE high.
+    The sequencer's standard cells leave reset at 1 ns and take one clock pulse from 2 to 3 ns, which
+    draws 0.1 mA for 0.2 ns; then they draw seq_tail with every output low."""
     sequence = patterns.standby_sequence()
     first = patterns.rising_edge_ns(0) * 1e-9
     last = patterns.rising_edge_ns(len(sequence) - 1) * 1e-9
@@ -138,6 +142,11 @@ def standby_waves(vdd, level=0.4, tail=128e-9, drift=0.0, window_edge=False, awa
     q = q_waves(time, sequence, vdd, flip=flip)
     for bit in range(patterns.BITS):
         columns[f"v(q{bit})"] = q[bit]
+    columns["i(vseq)"] = -np.where((time >= 2e-9) & (time < 2.2e-9), 1e-4, seq_tail)
+    columns["v(seq_rstn)"] = edge(time, 1e-9, True, 0.0, vdd)
+    columns["v(seq_clk)"] = np.where((time >= 2e-9) & (time < 3e-9), vdd, 0.0)
+    for name in SEQ_OUTPUTS:
+        columns[f"v(seq_{name})"] = np.zeros_like(time)
     for word, data in patterns.PRESET_WORDS["standby"].items():
         row, select = divmod(word, patterns.COLUMN_SELECTS)
         for bit in range(patterns.BITS):
