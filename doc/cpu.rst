@@ -7,10 +7,11 @@ devices, about 15 ms a Newton iteration, so a macro testbench costs about 12 CPU
 at the checkers' reltol of 2e-3 and about 16 at the read testbench's 1e-3. doc/failures.rst gives the
 simulator settings that were tried.
 
-The table compares the plan's budget with a whole ``.ci/run`` of commit 50f4247 on a fresh clone with an
+The table compares the plan's budget with a whole ``.ci/run`` of commit 8613831 on a fresh clone with an
 empty HOME on 8 cores, where ``scripts/run_times.py`` took each run's wall time from its command and log
-files. Runs share the 8 cores, so a run's wall time is close to its CPU time. The drawn core is
-extracted in every macro testbench of this run.
+files. The drawn core is extracted in every macro testbench of this run. Five march runs and two other
+testbenches ran beside it at a lower priority, so each run's wall time is somewhat longer than its CPU
+time. The wall times add up to 173.5 minutes, against the 157 CPU-minutes that ``.ci/run`` counted.
 
 .. list-table::
    :header-rows: 1
@@ -22,58 +23,59 @@ extracted in every macro testbench of this run.
    * - checker64, 128 cycles at tt
      - 1
      - 28
-     - 18.5
+     - 26.1
    * - checker16, 64 cycles a corner
      - 5
      - 72
-     - 46.7
+     - 69.3
    * - read, every corner at both temperature ends, and tt
      - 11
      - 37
-     - 23.9
+     - 35.0
    * - rsnm and sa_offset, 30 samples at 5 corners
      - 300
      - 13
-     - 8.1
+     - 13.0
    * - standby at ff, and write at 5 corners
      - 6
      - 4
-     - 2.7
+     - 4.4
    * - drawn leaves, their rows (DRC, LVS and extraction not counted here)
      - 12
      - 1
-     - under 0.1
+     - 0.2
    * - planted faults of the core, each rerunning one short row
      - 6
      - 3
-     - 1.1
+     - 1.9
    * - model, with its block runs
      - 10
      - 11
-     - 8.7
+     - 11.3
    * - model fault, rerunning model_split
      - 5
      - 8
-     - 3.5
+     - 6.4
    * - sequencer testbench, reset test, flow and logic fault
-     - 0
+     - 3
      - 12
-     - not built
+     - 1.1
    * - all, as ``.ci/run`` counts them
-     - 359
+     - 363
      - 189
-     - 115.4
+     - 173.5
 
-The total also holds 1.8 minutes of the two macro faults' own run logs, which span their simulations
-above. ``.ci/run`` counted 114 CPU-minutes of sign-off, and the whole run took 1,237 s. The longest run was
-checker64 at 18.5 minutes, and the longest model run took 61 s (ff, 1.32 V), against 1.5 CPU-minutes.
-Both lines hold. signoff runs the model at ten points rather than seven, because read_fail's five runs
-at 1.08 V are not shared with model_split's at ss, sf and fs, whose own supply is also 1.08 V. The
-whole ``.ci/run`` of commit 3f43fa7, with the same testbenches but for the model, took 155
-CPU-minutes and 1,795 s, with checker64 at 27.9 minutes, so the same work ran about half as long again
-on that day's machine. The first run of commit 86190eb took 121 CPU-minutes with the model in it. On 2
-cores the whole sign-off of this run would take about 60 minutes, and the slower run's about 80,
-inside CI's 120 with the sequencer's 12 still to come.
+The total also holds 4.9 minutes of the three macro faults' own run logs, which span their simulations
+above. ``.ci/run`` counted 157 CPU-minutes of sign-off, and the whole run took 1,965 s. The longest run
+was checker64 at 26.1 minutes, under the line of 30 minutes a run. The standby testbench now carries
+the sequencer's 93 routed cells, and standby and write together ran 0.4 minutes over their line. The
+sequencer's items took 1.1 minutes, almost all of it the stock flow (57 CPU-seconds at both corners),
+and its testbench, with 558,148 checks, and the reset test together took under 0.1 minutes. On 2 cores
+the whole sign-off would take about 80 minutes, inside CI's 120. signoff runs the model at ten points
+rather than seven, because read_fail's five runs at 1.08 V are not shared with model_split's at ss, sf
+and fs, whose own supply is also 1.08 V. The previous whole ``.ci/run``, of
+commit 50f4247 without the sequencer's items and with the machine to itself, took 114 CPU-minutes,
+1,237 s and 18.5 minutes for checker64.
 
 The longest run
 ---------------

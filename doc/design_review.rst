@@ -116,8 +116,11 @@ hand estimates, not simulations. Figures measured since are from the schematic a
      - Every strobe is the XOR of a rising-edge toggle flop and its falling-edge copy, so it rises with the
        address registers. The bridges give the strobes the flop and XOR delay and the buses the flop delay
        alone, so RA, CS and WD reach the analog blocks first.
-     - Testbench seq_smoke (RA, CS and WD settled before WLEN, WP and RDEN). The routed netlist's own check
-       waits for the sequencer's flow.
+     - Testbench seq_smoke (RA, CS and WD settled before WLEN, WP and RDEN), and seq_flow on the routed
+       netlist, which prints c2_margin_ns, the latest bus arrival against the earliest strobe rise at the
+       sequencer's outputs (0.0115 ns at the slow corner and 0.0072 ns at the fast corner in the run of
+       commit a0ecee7). AWAKE is registered like RA and reaches its output before the buses (0.71 against
+       0.86 ns at slow). It gates only the array's footer, which a wordline needs about 1 ns later.
    * - C3
      - Outside typical, a wrong row selected by the upper address bits. With checker16's column select
        equal to RA3..RA2, a stray write to the previous row lands in a word that is never read, and even a
@@ -214,4 +217,28 @@ Liberty and cell netlists, and found one case that bears on the design as it sta
      - likely miss of the leakage limit once the sequencer is counted
      - The sequencer's cells are simulated on the kit's cell netlists in the standby testbench and
        counted in a figure of their own (leak_whole_na_bit, row leakage_whole).
-     - Not built yet. The sequencer's flow and its netlist come with the sequencer's own testbench.
+     - The standby testbench at ff (leak_whole_na_bit, row leakage_whole) on the routed netlist typed out
+       as the kit's cells (spice/seq_cells.sp), and leak_blocks (leak_seq_na). The routed sequencer's 93
+       cells draw 905 nA, more than the reviewer's 560 nA, because the flow adds port and clock buffers.
+       The row is missed (5.34 nA a bit) and stands in signoff/pending.
+
+A case found while the sequencer's testbench was written bears on the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - RSTN asserted in the low phase of a cycle after an access, with a strobe's toggle and its
+       falling-edge copy both at 1. If the two flops clear at different times, the XOR pulses the strobe
+       and a wordline can open during reset.
+     - risk
+     - None needed. Both flops clear from the same reset net, and on the routed cells the strobes stayed
+       below 4 mV.
+     - Testbench seq_reset_glitch on spice/seq_cells.sp at all five corners (peaks of 1.6 to 3.8 mV), run
+       with signoff sim and not in CI, and seq_tb, which asserts reset in every state.

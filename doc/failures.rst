@@ -461,3 +461,22 @@ SAE, because DL follows BL0 through the read gate with a lag and the rising word
 transistor read now compares BLB0 - BL0 at SAE (156.2 mV, 8% below the model, which leaves out the
 wordline's rise and these kicks), and the failure chance scales the model's split by the data lines'
 share from the same read.
+
+Sequencer: clock to Q longer with the flow's delays
+---------------------------------------------------
+
+The d_cosim and bridge delays of spice/sequencer.sp were first read by hand from the kit's Liberty, and
+gave 0.70 ns from CLK to WLEN at ss and 85 C. Taken from the routed design of the stock flow at its slow
+corner (0.68 ns through d_cosim and 0.18 ns for a strobe to rise), the same stage is 1.05 ns, and clock
+to Q rose from 4.14 to 4.476 ns (whole ``.ci/run`` of commit 8613831). The row clk_to_q still holds with
+0.52 ns to spare. The routed path from CLK passes the clock tree and the port buffers that the flow
+inserts (7 and 30 cells), which the hand reading did not hold. The stretch row moved further out of reach and stays in signoff/pending.
+
+Shortest period: every period read as failed
+--------------------------------------------
+
+scripts/min_period.py first took clock to Q from output lines that begin with tcq_ns. ``signoff sim``
+prints its figures on one summary line that begins with the bench's name, as tcq_ns=LOW..HIGH, so no
+figure was found and every period that read right was reported as failed. The script now finds
+tcq_ns=LOW..HIGH or tcq_ns=VALUE anywhere in the output, and tests/test_min_period.py holds both forms
+and a failed run.

@@ -325,7 +325,7 @@ def gear_deck(name):
 
 
 # the read testbench at the shortest clock period that the datasheet gives (scripts/min_period.py)
-DATASHEET_PERIOD_NS = 10.0
+DATASHEET_PERIOD_NS = 5.0
 
 
 def period_deck(period_ns):

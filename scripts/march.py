@@ -64,6 +64,7 @@ def main(argv=None):
 
     reads = sum(1 for access in patterns.march_c_minus() if access.op == "read")
     lines = [
+        "written by scripts/march.py",
         f"March C- over all 64 words, {reads} reads of {patterns.BITS} bits, at {patterns.PERIOD_NS:g} ns a cycle",
         f"corner: {args.corner} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C)",
         f"commit: {commit}" + (" with uncommitted changes" if changed else ""),

@@ -45,7 +45,8 @@ def main(argv=None):
     commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                             check=True).stdout.strip()
     where = args.corner + (f", {args.temp:g} C" if args.temp is not None else "")
-    lines = [f"read testbench at shorter clock periods, {where}, commit {commit}, core extracted"]
+    lines = ["written by scripts/min_period.py",
+             f"read testbench at shorter clock periods, {where}, commit {commit}, core extracted"]
     try:
         results = [(period, *run(period, args.corner, args.temp)) for period in args.periods]
     finally:

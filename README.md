@@ -36,7 +36,7 @@ through d_cosim and Verilator. Everything else is transistors.
 
 ## Results
 
-The figures come from `signoff run signoff/phetimedsram.toml` in a whole `.ci/run` of commit 50f4247 on
+The figures come from `signoff run signoff/phetimedsram.toml` in a whole `.ci/run` of commit 8613831 on
 a fresh clone with an empty HOME. In every macro testbench the drawn core (replica column, comparator,
 sense amplifiers and precharges) is simulated from its extraction, and the array's bitlines and
 wordlines carry the wire per cell taken from the replica column's extraction. The cells, row decoder,
@@ -46,22 +46,29 @@ the cell's schematic alone. Clock to Q, split and energy are the worst of every 
 testbench at each corner and both temperature ends. The mismatch rows ran 30 fixed-seed samples at each
 corner. read_fail and model_split are the model's (doc/model.rst), from block simulations that it runs
 itself with the drawn blocks extracted, and model_split compares it with a column read on the same
-netlist.
+netlist. The sequencer's rows are its logic testbenches under Icarus and its run through the kit's
+stock OpenROAD flow. doc/datasheet.rst gives the same figures with their margins, the timing at the
+pins, standby current by block, read energy by part and the area.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typ, checker64.bits_ok | 256 bits | 256 | tt | core extracted | met |
 | function, checker16.bits_ok | 128 bits | 128 at every corner | | core extracted | met |
-| clk_to_q, read.tcq_ns | 5 ns or less | 4.14 ns | ss, 85 C | core extracted | met |
-| clk_to_q_stretch, read.tcq_ns | 3 ns or less (stretch) | 4.14 ns | ss, 85 C | core extracted | missed |
-| bl_split, read.split_mv | 100 to 250 mV | 115.2 to 151.2 mV | sf, 85 C | core extracted | met |
+| clk_to_q, read.tcq_ns | 5 ns or less | 4.476 ns | ss, 85 C | core extracted | met |
+| clk_to_q_stretch, read.tcq_ns | 3 ns or less (stretch) | 4.476 ns | ss, 85 C | core extracted | missed |
+| bl_split, read.split_mv | 100 to 250 mV | 113.4 to 152.0 mV | sf, 85 C | core extracted | met |
 | sa_offset, sigma of sa_offset.offset_mv | 10 mV or less | 6.02 mV | fs | sense amplifier extracted | met |
 | rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.5 mV | fs | schematic cell | met |
 | leakage, standby.leak_na_bit | 2 nA or less | 1.80 nA | ff | core extracted | met |
 | read_energy, read.read_pj | 2.5 pJ or less | 2.36 pJ | tt, 27 C | core extracted | met |
 | read_fail, model.pfail_bit | 1e-9 a bit or less at 1.08 V | 1.9e-30 (11.4 sigma) | fs | model | met |
-| model_split, model.split_err_pct | 15% or less | 9.4% (180.1 mV against 164.6 mV) | ff | model against column read, core blocks extracted | met |
-| seq_bench, seq_reset, seq_setup_slack, seq_hold_slack, seq_route | | not built | | | open |
+| model_split, model.split_err_pct | 15% or less | 9.4% | ff | model against column read, core blocks extracted | met |
+| seq_bench, seq_tb.fails | 0 | 0 of 558,148 checks | | logic, Icarus | met |
+| seq_reset, seq_tb.reset_unknown | 0 | 0 | | logic, Icarus | met |
+| seq_setup_slack, seq_flow.setup_slack_ns | 0 ns or more | 4.418 ns | slow | routed, kit Liberty, 5% derate | met |
+| seq_hold_slack, seq_flow.hold_slack_ns | 0 ns or more | 0.200 ns | fast | routed, kit Liberty, 5% derate | met |
+| seq_route, seq_flow.violations | 0 | 0 | | routed | met |
+| leakage_whole, standby.leak_whole_na_bit (own row) | 2 nA or less | 5.34 nA | ff | core extracted, sequencer's routed cells | missed |
 | retention, read.retention_bits (own row) | 8 bits | 8 at every corner and both temperature ends | | core extracted | met |
 | precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.17 ns | ff | column slice, schematic | met |
 | write_cell, write.write_ok (own row) | 1 | 1 at every corner | | column slice, schematic | met |
@@ -80,21 +87,34 @@ The drawn cells, each in its configuration of kind analog at tt, ss (1.08 V, -40
 
 ![The drawn core: precharge, sense amplifier, comparator and replica column](doc/drawn_core.png)
 
+Clock to Q rose from 4.14 ns in the previous CI run to 4.476 ns, because the sequencer's d_cosim and
+strobe delays in spice/sequencer.sp are now taken from its routed design (0.68 ns through d_cosim and
+0.18 ns for a strobe to rise) instead of hand-read Liberty values. The read testbench reads right at a
+5 ns clock period at ss and 85 C and fails at 4.5 ns (doc/min_period.txt).
+
 In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32 V and 85 C and 632 mV
 at ss and -40 C (read.vssa_standby_mv in the CI run). The first read after standby draws more energy
 than an awake read, because VSSA is pulled back down through the cells' gate capacitance, and the read
 testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of
-read_energy, which judges the reads of an awake macro). The macro configuration ended in SIGNOFF OPEN,
-open only on the sequencer's rows, which are not built yet, and both planted faults of the macro were
-caught. The four drawn cells ended in SIGNOFF PASS. signoff/pending lists every open item with its
-reason.
+read_energy, which judges the reads of an awake macro). The sequencer's 93 routed cells draw 905 nA
+in standby at ff, 1.32 V and 85 C, twice the 450 nA of the rest of the macro, so the macro misses the
+project's row leakage_whole with them counted. The macro configuration ended in SIGNOFF OPEN, open only
+on leakage_whole, and its three planted faults (a precharge that opens before the wordline is off, a
+replica column with eight dummy cells, and a sequencer whose falling-edge copies take the rising
+edge) were caught. The four drawn cells ended in SIGNOFF PASS, and the precharge's layout fault (a
+missing gate contact) was caught by LVS. signoff/pending lists every open item with its reason.
+
+March C- over all 64 words runs outside CI (`make march CORNER=tt`), on the macro with its core
+extracted. Its records are in doc/march/, one a corner, each naming its commit and run.
 
 ### Cost of the sign-off
 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
-The CI run above took 114 CPU-minutes of sign-off and 1,237 s on 8 cores, against the lines of 190
-CPU-minutes in all and 30 minutes a run, and its longest run, checker64 at tt, took 18.5 minutes.
+The CI run above took 157 CPU-minutes of sign-off and 1,965 s on 8 cores, beside five march runs at a
+lower priority, against the lines of 190 CPU-minutes in all and 30 minutes a run, and its longest run,
+checker64 at tt, took 26.1 minutes. The sequencer's testbench, reset test, flow and logic fault took
+1.1 minutes of it.
 doc/cpu.rst compares each testbench with its budget.
 
 ## Running it
@@ -108,12 +128,13 @@ Both commands set up everything they need on a fresh machine with the tools belo
 
 `make macro` installs the Python packages of requirements.txt, builds the sequencer's d_cosim library
 (`make cosim`) and the drawn core (`make layout`), and runs the checker64 testbench at tt through
-`signoff sim`. It takes about 20 to 28 minutes on one core (18.5 minutes in the CI run above, beside seven other
-runs, and 27.9 minutes in the whole `.ci/run` of commit 3f43fa7). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
+`signoff sim`. It takes about 20 to 28 minutes on one core (26.1 minutes in the CI run above, beside
+other runs, and 18.5 minutes in the whole `.ci/run` of commit 50f4247). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
 whole sign-off, as CI does.
 
-The project needs these tools: ngspice 45 with d_cosim, Verilator, the IHP SG13G2 kit in `$PDK_ROOT`,
-Python 3 with NumPy and the klayout module, and `signoff`, the sign-off command. Only a run that ends in SIGNOFF PASS is signed
+The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts
+in `$FLOW_HOME` with its OpenROAD, Yosys and OpenSTA, KLayout, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3
+with the packages of requirements.txt, and `signoff`, the sign-off command. Only a run that ends in SIGNOFF PASS is signed
 off. Until every row is met, `signoff run` ends in SIGNOFF OPEN and signoff/pending lists what is open.
 
 ## Layout rules
@@ -139,15 +160,20 @@ no top cell, or has a top cell without Activ or without any metal makes the scri
 
 | Path | Content |
 |---|---|
-| spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp, array_bias; sequencer (bridges and d_cosim); array and top netlist phetimedsram, typed out by scripts/gen_netlists.py |
+| spice/ | one block a file: bitcell, rowdec, precharge, colmux, sense_amp, replica_col, rep_cmp, array_bias; sequencer (bridges and d_cosim); array and top netlists phetimedsram and phetimedsram_parts (each part on its own supply), typed out by scripts/gen_netlists.py; seq_cells.sp, the routed sequencer as the kit's cells, typed out by scripts/seq_netlist.py |
 | rtl/ | seq.sv, the sequencer, and seq_cosim.v, its d_cosim wrapper |
-| tb/ | testbench decks; checker64, checker16, read, standby and leak_blocks (standby current of each block on its own supply) are typed out by scripts/gen_benches.py from measure/patterns.py |
+| tb/ | testbench decks; checker64, checker16, read, read_period, read_parts, standby, leak_blocks (standby current of each block on its own supply), march and march_gear are typed out by scripts/gen_benches.py from measure/patterns.py; seq_tb.sv and seq_reset_tb.sv, the sequencer's self-checking testbench and reset test |
+| flow/seq/ | the sequencer's configuration and constraints for the kit's stock OpenROAD flow, and pins.tcl, its setup and hold at the pins (`make pin-timing`) |
 | model/ | the read model: its equations, its block decks and the testbench that prints pfail_bit and split_err_pct (doc/model.rst) |
-| measure/ | the measurements that the post scripts of the testbenches make, and rules.py, the project's own measurement of two layout rules |
+| measure/ | the measurements that the post scripts of the testbenches make, seq_tb.py, which runs the sequencer's testbenches under Icarus, and rules.py, the project's own measurement of two layout rules |
 | signoff/ | the configuration, the locked limits and the pending list; one configuration of kind analog for each drawn cell |
 | scripts/draw_core.py | the drawn core: precharge, sense_amp, rep_cmp and replica_col as GDS in build/gds (`make layout`) |
 | scripts/wire_loads.py | the array's bitline and wordline capacitance per cell, taken from the replica column's extraction into spice/wire_loads.txt |
+| scripts/seq_flow.py | the sequencer through the stock flow at the slow and fast corners, with its slacks, violations and the delays for spice/sequencer.sp |
+| scripts/march.py | March C- over all 64 words at one corner, outside CI, with its record in doc/march/ (`make march CORNER=tt`) |
+| scripts/min_period.py | the read testbench at shorter clock periods, whose record is doc/min_period.txt |
+| scripts/plots.py | the datasheet's plots, from the run folders of a signoff run |
 | scripts/run_times.py | the wall time of every simulator run that signoff left, which `.ci/run` prints |
-| doc/ | the read model, the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
+| doc/ | the datasheet, the read model, the design review, the design failures, the drawn core, the crossing corners, the cost of the sign-off, the march records, and in doc/attempts the attempts at the stretch row clk_to_q_stretch |
 | tests/faults/ | the planted faults, patches that signoff applies to a copy |
-| tests/ | tests of the measurements and of the model |
+| tests/ | tests of the measurements, of the sequencer's scripts and of the model |
