@@ -1,12 +1,5 @@
 # setup and hold at the sequencer's pins against the rising edge of CLK, one corner loaded
-foreach lib $::env(SEQ_LIBS) {
-  read_liberty $lib
-}
-read_verilog $::env(SEQ_RESULTS)/6_final.v
-link_design seq
-read_sdc $::env(SEQ_SDC)
-read_spef $::env(SEQ_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
 
 # with no input delay a path's setup slack is the period less the setup time at the pin, and its
 # hold slack is the hold time at the pin with its sign turned

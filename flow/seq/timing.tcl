@@ -1,11 +1,4 @@
-foreach lib $::env(SEQ_LIBS) {
-  read_liberty $lib
-}
-read_verilog $::env(SEQ_RESULTS)/6_final.v
-link_design seq
-read_sdc $::env(SEQ_SDC)
-read_spef $::env(SEQ_RESULTS)/6_final.spef
-set_propagated_clock [all_clocks]
+source [file join [file dirname [info script]] load.tcl]
 
 report_clock_properties
 report_worst_slack -max -digits 4
