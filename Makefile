@@ -71,10 +71,11 @@ pin-timing:
 		SEQ_SDC=flow/seq/constraint.sdc sta -no_init -exit flow/seq/pins.tcl | grep '^pin' || exit 1; \
 	done
 
-# March C- over all 64 words on the extracted core, outside CI; the record goes to doc/march/
+# March C- over all 64 words on the extracted core, outside CI; the record goes to doc/march/.
+# GEAR=1 runs the gear copy alone, where trap is known to stop
 CORNER ?= tt
 march: setup cosim layout
-	$(PYTHON) scripts/march.py $(CORNER)
+	$(PYTHON) scripts/march.py $(CORNER) $(if $(GEAR),--gear)
 
 signoff: setup all
 	signoff run $(CONFIG)

@@ -308,19 +308,15 @@ def seq_cells_lines(supply, root=Path(__file__).resolve().parent.parent):
     return out
 
 
-# Trap can stop a long run with "timestep too small", so the march has a gear copy that its make
-# target falls back to. Gear with a 200 ps maximum step ran a March C- through at ss and 85 C.
-GEAR_MAX_STEP_PS = 200
-
-
+# Trap can stop a long run with "timestep too small" (the march did at VREF, as the comparator fired
+# in a read, at tt, ss and ff), so the march has a gear copy that its make target falls back to. It
+# keeps the march's tolerance and step, at which gear costs about 1.4 times trap.
 def gear_deck(name):
     text = deck(name)
     trap = f".option method=trap klu reltol={RELTOL[name]:g} noopiter"
-    step = f" 0 {MAX_STEP_PS}p\n"
-    if trap not in text or text.count(step) != 1:
-        raise ValueError(f"{name}: the deck's option or tran line has changed")
-    text = text.replace(trap, ".option method=gear klu reltol=1e-3 noopiter")
-    text = text.replace(step, f" 0 {GEAR_MAX_STEP_PS}p\n")
+    if trap not in text:
+        raise ValueError(f"{name}: the deck's option line has changed")
+    text = text.replace(trap, f".option method=gear klu reltol={RELTOL[name]:g} noopiter")
     return text.replace(TITLE[name], TITLE[name] + ", gear", 1)
 
 

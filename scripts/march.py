@@ -51,14 +51,15 @@ def check(run, vdd):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("corner")
+    parser.add_argument("--gear", action="store_true", help="run the gear copy alone, where trap is known to stop")
     args = parser.parse_args(argv)
     corner = corner_vdd(args.corner)
     commit = git("rev-parse", "HEAD")
     changed = git("status", "--porcelain", "--untracked-files=no")
 
     # trap first, gear only when trap stops
-    runs = [simulate("march", args.corner)]
-    if runs[0]["stopped"] or runs[0]["code"] != 0:
+    runs = [] if args.gear else [simulate("march", args.corner)]
+    if not runs or runs[0]["stopped"] or runs[0]["code"] != 0:
         runs.append(simulate("march_gear", args.corner))
     code, result = check(runs[-1], corner["vdd"])
 

@@ -87,9 +87,9 @@ The drawn cells, each in its configuration of kind analog at tt, ss (1.08 V, -40
 
 ![The drawn core: precharge, sense amplifier, comparator and replica column](doc/drawn_core.png)
 
-Clock to Q rose from 4.14 ns in the previous CI run to 4.476 ns, because the sequencer's d_cosim and
-strobe delays in spice/sequencer.sp are now taken from its routed design (0.68 ns through d_cosim and
-0.18 ns for a strobe to rise) instead of hand-read Liberty values. The read testbench reads right at a
+Clock to Q rose from 4.14 ns in the CI run of commit 50f4247 to 4.476 ns, because the sequencer's
+d_cosim and strobe delays in spice/sequencer.sp are now taken from its routed design (0.68 ns through
+d_cosim and 0.18 ns for a strobe to rise) instead of hand-read Liberty values. The read testbench reads right at a
 5 ns clock period at ss and 85 C and fails at 4.5 ns (doc/min_period.txt).
 
 In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32 V and 85 C and 632 mV
