@@ -7,11 +7,12 @@ devices, about 15 ms a Newton iteration, so a macro testbench costs about 12 CPU
 at the checkers' reltol of 2e-3 and about 16 at the read testbench's 1e-3. doc/failures.rst gives the
 simulator settings that were tried.
 
-The table compares the plan's budget with a whole ``.ci/run`` of commit 8613831 on a fresh clone with an
-empty HOME on 8 cores, where ``scripts/run_times.py`` took each run's wall time from its command and log
-files. The drawn core is extracted in every macro testbench of this run. Five march runs and two other
-testbenches ran beside it at a lower priority, so each run's wall time is somewhat longer than its CPU
-time. The wall times add up to 173.5 minutes, against the 157 CPU-minutes that ``.ci/run`` counted.
+The table compares the plan's budget with a whole ``.ci/run`` of commit 5d588a6 on a fresh clone with an
+empty HOME, held to 6 of the machine's 8 cores, where ``scripts/run_times.py`` took each run's wall time
+from its command and log files. The drawn core is extracted in every macro testbench of this run. Two
+march runs had the other two cores, and two more shared the six at a lower priority, so each run's wall
+time is a little longer than its CPU time. The wall times add up to 149.6 minutes, against the 141
+CPU-minutes that ``.ci/run`` counted.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +24,39 @@ time. The wall times add up to 173.5 minutes, against the 157 CPU-minutes that `
    * - checker64, 128 cycles at tt
      - 1
      - 28
-     - 26.1
+     - 21.9
    * - checker16, 64 cycles a corner
      - 5
      - 72
-     - 69.3
+     - 57.7
    * - read, every corner at both temperature ends, and tt
      - 11
      - 37
-     - 35.0
+     - 31.2
    * - rsnm and sa_offset, 30 samples at 5 corners
      - 300
      - 13
-     - 13.0
+     - 10.9
    * - standby at ff, and write at 5 corners
      - 6
      - 4
-     - 4.4
+     - 4.3
    * - drawn leaves, their rows (DRC, LVS and extraction not counted here)
      - 12
      - 1
-     - 0.2
+     - 0.3
    * - planted faults of the core, each rerunning one short row
      - 6
      - 3
-     - 1.9
+     - 1.5
    * - model, with its block runs
      - 10
      - 11
-     - 11.3
+     - 11.4
    * - model fault, rerunning model_split
      - 5
      - 8
-     - 6.4
+     - 5.1
    * - sequencer testbench, reset test, flow and logic fault
      - 3
      - 12
@@ -63,19 +64,19 @@ time. The wall times add up to 173.5 minutes, against the 157 CPU-minutes that `
    * - all, as ``.ci/run`` counts them
      - 363
      - 189
-     - 173.5
+     - 149.6
 
-The total also holds 4.9 minutes of the three macro faults' own run logs, which span their simulations
-above. ``.ci/run`` counted 157 CPU-minutes of sign-off, and the whole run took 1,965 s. The longest run
-was checker64 at 26.1 minutes, under the line of 30 minutes a run. The standby testbench now carries
-the sequencer's 93 routed cells, and standby and write together ran 0.4 minutes over their line. The
+The total also holds 4.1 minutes of the three macro faults' own run logs, which span their simulations
+above. ``.ci/run`` counted 141 CPU-minutes of sign-off, and the whole run took 1,768 s. The longest run
+was checker64 at 21.9 minutes, under the line of 30 minutes a run. The standby testbench now carries
+the sequencer's 93 routed cells, and standby and write together ran 0.3 minutes over their line. The
 sequencer's items took 1.1 minutes, almost all of it the stock flow (57 CPU-seconds at both corners),
 and its testbench, with 558,148 checks, and the reset test together took under 0.1 minutes. On 2 cores
-the whole sign-off would take about 80 minutes, inside CI's 120. signoff runs the model at ten points
+the whole sign-off would take about 75 minutes, inside CI's 120. signoff runs the model at ten points
 rather than seven, because read_fail's five runs at 1.08 V are not shared with model_split's at ss, sf
-and fs, whose own supply is also 1.08 V. The previous whole ``.ci/run``, of
-commit 50f4247 without the sequencer's items and with the machine to itself, took 114 CPU-minutes,
-1,237 s and 18.5 minutes for checker64.
+and fs, whose own supply is also 1.08 V. The whole ``.ci/run`` of commit 8613831, whose figures the
+datasheet gives and which this run matched row for row, took 157 CPU-minutes and 1,965 s on all 8
+cores beside five march runs, with checker64 at 26.1 minutes.
 
 The longest run
 ---------------

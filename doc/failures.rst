@@ -480,3 +480,14 @@ prints its figures on one summary line that begins with the bench's name, as tcq
 figure was found and every period that read right was reported as failed. The script now finds
 tcq_ns=LOW..HIGH or tcq_ns=VALUE anywhere in the output, and tests/test_min_period.py holds both forms
 and a failed run.
+
+March: trap stopped in a read at VREF
+-------------------------------------
+
+The first March C- runs under trap stopped with "timestep too small" at VREF, at tt after 402 of the 641
+cycles, at ss after 196 and at ff after 154, each time 2.4 to 3.4 ns into a read, near the time the
+comparator fires. The read and checker testbenches, a fifth of its length or less, had not stopped. The
+gear copy first ran at a 200 ps maximum step and reltol 1e-3, which was estimated at twice the time of
+trap. It now keeps the march's own reltol of 2e-3 and 1 ns step, at which gear read right on a cut of
+checker16 for about 1.4 times the iterations of trap, and ``make march GEAR=1`` runs it alone where trap
+is known to stop.

@@ -111,10 +111,10 @@ extracted. Its records are in doc/march/, one a corner, each naming its commit a
 
 The macro testbenches run trap with KLU at a 1 ns maximum step, and their inputs change on the falling
 clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time of every simulator run.
-The CI run above took 157 CPU-minutes of sign-off and 1,965 s on 8 cores, beside five march runs at a
-lower priority, against the lines of 190 CPU-minutes in all and 30 minutes a run, and its longest run,
-checker64 at tt, took 26.1 minutes. The sequencer's testbench, reset test, flow and logic fault took
-1.1 minutes of it.
+The whole `.ci/run` of commit 5d588a6, held to 6 of 8 cores, gave the same figures row for row and took
+141 CPU-minutes of sign-off and 1,768 s, against the lines of 190 CPU-minutes in all and 30 minutes a
+run. Its longest run, checker64 at tt, took 21.9 minutes, and the sequencer's testbench, reset test,
+flow and logic fault took 1.1 minutes.
 doc/cpu.rst compares each testbench with its budget.
 
 ## Running it
@@ -128,8 +128,8 @@ Both commands set up everything they need on a fresh machine with the tools belo
 
 `make macro` installs the Python packages of requirements.txt, builds the sequencer's d_cosim library
 (`make cosim`) and the drawn core (`make layout`), and runs the checker64 testbench at tt through
-`signoff sim`. It takes about 20 to 28 minutes on one core (26.1 minutes in the CI run above, beside
-other runs, and 18.5 minutes in the whole `.ci/run` of commit 50f4247). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
+`signoff sim`. It takes about 20 to 28 minutes on one core (21.9 minutes in the `.ci/run` of commit
+5d588a6, and 18.5 minutes in that of commit 50f4247). Its run folder is build/signoff/phetimedsram.sim.checker64/. `make signoff` runs the
 whole sign-off, as CI does.
 
 The project needs these tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts
