@@ -441,6 +441,10 @@ not bring clock to Q to 3 ns. leakage_whole counts the sequencer's 93 routed cel
 in standby. Both stand in signoff/pending. The four drawn cells also pass their own configurations of
 kind analog (DRC, LVS and one short row each), listed in the README.
 
+March C- over all 64 words (``make march``, extracted, outside CI) read all 1,280 bits at tt, sf and fs.
+Its records, with their commits and runs, are in doc/march/. ss and ff have no record yet, because trap
+stopped there and the gear copy was not run to the end.
+
 Standby current
 ---------------
 

@@ -490,4 +490,6 @@ comparator fires. The read and checker testbenches, a fifth of its length or les
 gear copy first ran at a 200 ps maximum step and reltol 1e-3, which was estimated at twice the time of
 trap. It now keeps the march's own reltol of 2e-3 and 1 ns step, at which gear read right on a cut of
 checker16 for about 1.4 times the iterations of trap, and ``make march GEAR=1`` runs it alone where trap
-is known to stop.
+is known to stop. A copy of the march with trap damped (xmu 0.45 in place of 0.5), run outside the
+project's testbenches and not kept, read all 1,280 bits at tt in 101 minutes, where plain trap had
+stopped.

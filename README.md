@@ -104,8 +104,13 @@ replica column with eight dummy cells, and a sequencer whose falling-edge copies
 edge) were caught. The four drawn cells ended in SIGNOFF PASS, and the precharge's layout fault (a
 missing gate contact) was caught by LVS. signoff/pending lists every open item with its reason.
 
-March C- over all 64 words runs outside CI (`make march CORNER=tt`), on the macro with its core
-extracted. Its records are in doc/march/, one a corner, each naming its commit and run.
+March C- over all 64 words (641 cycles, 320 reads of 4 bits) runs outside CI (`make march CORNER=tt`),
+on the macro with its core extracted, and writes its record to doc/march/, one a corner, naming its
+commit and run. It takes 2 to 2.5 hours on one core under trap, and the gear copy (`make march
+CORNER=tt GEAR=1`) about 2.3 hours at tt. It read all 1,280 bits at tt (gear copy, commit 5d588a6, 136
+minutes), sf (149 minutes) and fs (143 minutes, both trap, commit a0ecee7, which has the same circuit).
+At tt, ss and ff trap stopped with "timestep too small" in a read (doc/failures.rst), and the gear
+copy has not yet been run to the end at ss and ff, so those two corners have no record.
 
 ### Cost of the sign-off
 
