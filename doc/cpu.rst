@@ -78,6 +78,12 @@ and fs, whose own supply is also 1.08 V. The whole ``.ci/run`` of commit 8613831
 datasheet gives and which this run matched row for row, took 157 CPU-minutes and 1,965 s on all 8
 cores beside five march runs, with checker64 at 26.1 minutes.
 
+Two lines of the table are exceeded while the total holds. The model ran 11.3 to 12.9 minutes against
+its 11, and standby and write 4.3 to 4.8 minutes against their 4, over the three whole runs of commits
+8613831, 5d588a6 and 0ed5bab. The last of these, on all 8 cores with nothing beside it, counted 167
+CPU-minutes of sign-off and 171.8 minutes of run wall time in 1,989 s, with checker64 the longest run
+at 25.6 minutes and the sequencer's items at 1.0 minute.
+
 The longest run
 ---------------
 

@@ -147,7 +147,8 @@ Timing
 ------
 
 Setup and hold at the pins are the sequencer's, from the routed netlist of the stock flow timed by
-OpenSTA (``make pin-timing``, routed), as the worst over each pin group. A negative hold time means
+OpenSTA (``make pin-timing`` after ``scripts/seq_flow.py`` on commit 8613831, routed), as the worst over
+each pin group. A negative hold time means
 the input may change before the edge. RSTN is timed for recovery and removal against the rising edge.
 
 .. list-table::

@@ -484,12 +484,21 @@ and a failed run.
 March: trap stopped in a read at VREF
 -------------------------------------
 
-The first March C- runs under trap stopped with "timestep too small" at VREF, at tt after 402 of the 641
-cycles, at ss after 196 and at ff after 154, each time 2.4 to 3.4 ns into a read, near the time the
-comparator fires. The read and checker testbenches, a fifth of its length or less, had not stopped. The
-gear copy first ran at a 200 ps maximum step and reltol 1e-3, which was estimated at twice the time of
-trap. It now keeps the march's own reltol of 2e-3 and 1 ns step, at which gear read right on a cut of
-checker16 for about 1.4 times the iterations of trap, and ``make march GEAR=1`` runs it alone where trap
-is known to stop. A copy of the march with trap damped (xmu 0.45 in place of 0.5), run outside the
-project's testbenches and not kept, read all 1,280 bits at tt in 101 minutes, where plain trap had
-stopped.
+The first March C- runs under trap, on commit a0ecee7, stopped with "timestep too small" at VREF, at tt
+after 402 of the 641 cycles, at ss after 196 and at ff after 154, each time 2.4 to 3.4 ns into a read,
+near the time the comparator fires. The read and checker testbenches, a fifth of its length or less, had
+not stopped. The gear copy first ran at a 200 ps maximum step and reltol 1e-3, which was estimated at
+twice the time of trap. It now keeps the march's own reltol of 2e-3 and 1 ns step, at which gear read
+right on a cut of checker16 for about 1.4 times the iterations of trap, and ``make march GEAR=1`` runs
+it alone where trap is known to stop. A copy of the march with trap damped (xmu 0.45 in place of 0.5),
+on commit 5d588a6, run outside the project's testbenches and not kept, read all 1,280 bits at tt in 101
+minutes, where plain trap had stopped.
+
+Energy by part: a run stopped by its time limit
+-----------------------------------------------
+
+The read_parts testbench, run with ``signoff sim`` at a lower priority beside five march runs and a
+whole ``.ci/run`` on commit 8613831, was stopped by its 15-minute limit. Run again once the CI run had
+ended, it finished within the limit and gave the figures of the datasheet. Long runs that share the
+machine with CI are now held to cores of their own (the CI run of commit 5d588a6 had six cores and two
+march runs the other two).
