@@ -320,8 +320,9 @@ def gear_deck(name):
     return text.replace(TITLE[name], TITLE[name] + ", gear", 1)
 
 
-# the read testbench at the shortest clock period that the datasheet gives (scripts/min_period.py)
-DATASHEET_PERIOD_NS = 5.0
+# the read testbench at 5 ns, the shortest period it read right at ss and 85 C with the sequencer in
+# d_cosim (scripts/min_period.py); the macro itself is specified at 20 ns
+SHORT_PERIOD_NS = 5.0
 
 
 def period_deck(period_ns):
@@ -365,7 +366,7 @@ def main(root):
     for name in patterns.SEQUENCES:
         (Path(root) / "tb" / f"{name}.sp").write_text(deck(name))
     (Path(root) / "tb" / "march_gear.sp").write_text(gear_deck("march"))
-    (Path(root) / "tb" / "read_period.sp").write_text(period_deck(DATASHEET_PERIOD_NS))
+    (Path(root) / "tb" / "read_period.sp").write_text(period_deck(SHORT_PERIOD_NS))
     (Path(root) / "tb" / "read_parts.sp").write_text(parts_deck())
     (Path(root) / "tb" / "leak_blocks.sp").write_text(leak_deck())
 

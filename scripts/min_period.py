@@ -50,8 +50,8 @@ def main(argv=None):
     try:
         results = [(period, *run(period, args.corner, args.temp)) for period in args.periods]
     finally:
-        # the committed deck is the one at the datasheet's period
-        DECK.write_text(gen_benches.period_deck(gen_benches.DATASHEET_PERIOD_NS))
+        # the committed deck is the one at 5 ns
+        DECK.write_text(gen_benches.period_deck(gen_benches.SHORT_PERIOD_NS))
     for period, code, seconds, tcq, output in results:
         verdict = "passes" if code == 0 and tcq else "fails"
         worst = f", worst clock to Q {max(tcq):.2f} ns" if tcq else ""
