@@ -72,11 +72,14 @@ was checker64 at 21.9 minutes, under the line of 30 minutes a run. The standby t
 the sequencer's 93 routed cells, and standby and write together ran 0.3 minutes over their line. The
 sequencer's items took 1.1 minutes, almost all of it the stock flow (57 CPU-seconds at both corners),
 and its testbench, with 558,148 checks, and the reset test together took under 0.1 minutes. On 2 cores
-the whole sign-off would take about 75 minutes, inside CI's 120. signoff runs the model at ten points
-rather than seven, because read_fail's five runs at 1.08 V are not shared with model_split's at ss, sf
-and fs, whose own supply is also 1.08 V. The whole ``.ci/run`` of commit 8613831, whose figures the
-datasheet gives and which this run matched row for row, took 157 CPU-minutes and 1,965 s on all 8
-cores beside five march runs, with checker64 at 26.1 minutes.
+the whole sign-off would take about 75 minutes, inside CI's 120. The table's run had the model at ten
+points, read_fail's five at 1.08 V and model_split's five at each corner's own point. The whole
+``.ci/run`` of commit 8613831, whose figures the datasheet gives and which this run matched row for row,
+took 157 CPU-minutes and 1,965 s on all 8 cores beside five march runs, with checker64 at 26.1 minutes.
+
+read_fail now runs at both temperature ends, so signoff runs the model at fifteen points, read_fail's
+ten and model_split's five. ``signoff sim signoff/phetimedsram.toml model`` on commit 276615b, six runs
+at a time on 8 cores, took 28 CPU-minutes and 5.7 minutes of wall time for the fifteen.
 
 Two lines of the table are exceeded while the total holds. The model ran 11.3 to 12.9 minutes against
 its 11, and standby and write 4.3 to 4.8 minutes against their 4, over the three whole runs of commits

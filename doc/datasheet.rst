@@ -16,8 +16,9 @@ Sources of the figures
 ----------------------
 
 Unless a table names another run, the figures come from ``signoff run signoff/phetimedsram.toml`` in
-the whole ``.ci/run`` of commit 8613831 on a fresh clone with an empty HOME. Each figure is marked by
-the netlist that gave it:
+the whole ``.ci/run`` of commit 8613831 on a fresh clone with an empty HOME. read_fail, which runs at
+both temperature ends, comes from ``signoff sim signoff/phetimedsram.toml model`` on commit 276615b,
+which has the same circuit. Each figure is marked by the netlist that gave it:
 
 .. list-table::
    :header-rows: 1
@@ -60,11 +61,13 @@ Ports
      - ground and substrate
    * - VREF
      - input
-     - replica bitline reference, 0.75 VDD from a divider on a supply equal to VDD (0.81 V at
-       1.08 V). It drives only the comparator's gate, and its divider's current is not the macro's.
+     - replica bitline reference, 0.75 VDD (0.81 V at 1.08 V), from the resistor ladder described
+       below the table. It drives only the comparator's gate, and the ladder's current is not the
+       macro's.
    * - CLK
      - input
-     - clock. Inputs are registered at the rising edge, and an access ends at the falling edge.
+     - clock, 20 ns period at 50% duty. Inputs are registered at the rising edge, and an access ends
+       at the falling edge.
    * - RSTN
      - input
      - reset, asserted low, asynchronous. It clears the sequencer's registers and strobes and puts
@@ -89,6 +92,14 @@ Ports
 Bit b of a word lies in columns 4b to 4b+3. The testbenches drive every input through a kit buffer
 (sg13g2_buf_1, sg13g2_buf_2 on CLK) with 0.1 ns source edges, and load each Q with a kit inverter and
 10 fF.
+
+Every testbench takes VREF from a ladder of four of the kit's rppd resistors, 0.5 by 20 um each, on a
+supply equal to VDD, with one resistor above VREF and three below. The ladder is about 38 to 46 kOhm
+over the resistor corners, so VREF sees 7.0 to 8.6 kOhm and the ladder draws 24 to 35 uA (estimate, from
+the kit's sheet resistance). Every figure of this datasheet holds with that source. A weaker source
+fails clock to Q at ss, 1.08 V and 85 C. The comparator's tail node is held at VDD between reads, so
+when RDEN turns the tail on, the input pair draws charge from VREF and pulls it down just as RBL crosses
+it.
 
 Operation
 ---------
@@ -191,7 +202,10 @@ the table gives as 10.52 ns before the next rising edge at the 20 ns period. The
 RSTN while CLK is held low before its first edge.
 
 Clock to Q runs from CLK at the macro's pin to the last bit of Q that changes, both at half VDD. It
-is the worst of every read of the read testbench (extracted), which starts with a read from standby:
+is the worst of every read of the read testbench (extracted), which starts with a read from standby.
+The sequencer's delays in d_cosim (spice/sequencer.sp) are those of its routed design at the slow
+Liberty corner, at every corner, so the figures away from ss are upper bounds and not the macro's
+least clock to Q.
 
 .. list-table::
    :header-rows: 1
@@ -257,13 +271,14 @@ flop, XOR and kit buffer), 0.76 ns from WLEN to RWL through the predecode and wo
 for RBL to fall to VREF, 0.89 ns through the comparator, stop latch and SAE driver, and 0.68 ns from
 SAE to Q.
 
-The minimum clock period at 50% duty, measured at ss, 1.08 V and 85 C, the corner of the longest
-clock to Q, is 5 ns. The read testbench (extracted, on commit 8613831) read right at 10, 9, 8, 7, 6
-and 5 ns and failed at 4.5 and 4 ns, where SAE never rose (scripts/min_period.py, record in
-doc/min_period.txt). At 4 ns RBL crossed VREF 2.9 ns after the rising edge and RDEN fell 0.14 ns later
-with the falling edge, which turned the comparator off before it fired. The high phase is therefore
-the limit, and it must be at least 2.5 ns at this corner. tb/read_period.sp is the read testbench at the 5 ns period
-(``signoff sim signoff/phetimedsram.toml read_period --corner ss --at temp=85``).
+The macro is specified and tested at a 20 ns clock period with 50% duty, and every figure of this
+datasheet is at that period. No shorter period is specified. At a 5 ns period a read that follows a
+write returns the previous word at ss, 1.08 V and 85 C, because RDEN, which falls after the falling edge
+of CLK, turns the comparator off before it fires, so SAE never rises. At ss, 1.08 V and -40 C the
+precharge after each access starts late, and the split of a read that follows a read falls below the
+100 mV floor. tb/read_period.sp is the read testbench at 5 ns, and doc/min_period.txt is its record at
+ss and 85 C alone, with the sequencer in d_cosim, where it read right down to 5 ns. Neither sets a
+period for the macro.
 
 Characteristics
 ---------------
@@ -331,12 +346,12 @@ the worst figure to the limit, negative where the row is missed.
      - fs
      - schematic (cell)
      - rsnm
-   * - leakage, comparator off, ff, 1.32 V, 85 C
+   * - leakage, whole macro with the sequencer's cells, comparator off, ff, 1.32 V, 85 C
      - 2 nA a bit or less
-     - 1.804 nA
-     - 0.196 nA
+     - 5.34 nA
+     - -3.34 nA
      - ff
-     - extracted
+     - extracted, sequencer's routed cells
      - standby
    * - read_energy, awake read, tt
      - 2.5 pJ or less
@@ -345,11 +360,11 @@ the worst figure to the limit, negative where the row is missed.
      - tt
      - extracted
      - read
-   * - read_fail at 1.08 V
+   * - read_fail at 1.08 V, -40 and 85 C
      - 1e-9 a bit or less
-     - 1.9e-30 (11.4 sigma)
-     - 5.4 sigma
-     - fs
+     - 1.7e-26 (10.6 sigma)
+     - 4.6 sigma
+     - ss, 85 C
      - model
      - model
    * - model_split, model against a column read
@@ -394,13 +409,6 @@ the worst figure to the limit, negative where the row is missed.
      -
      - routed
      - seq_flow
-   * - leakage_whole, sequencer's cells counted (own row)
-     - 2 nA a bit or less
-     - 5.34 nA
-     - -3.34 nA
-     - ff
-     - extracted, sequencer schematic
-     - standby
    * - retention, preset words after standby (own row)
      - 8 bits
      - 8 at every corner and both temperature ends
@@ -438,9 +446,10 @@ the worst figure to the limit, negative where the row is missed.
      - rules
 
 Two rows are missed. clk_to_q_stretch is a stretch row, and three recorded attempts (doc/attempts) did
-not bring clock to Q to 3 ns. leakage_whole counts the sequencer's 93 routed cells, which draw 905 nA
-in standby. Both stand in signoff/pending. The four drawn cells also pass their own configurations of
-kind analog (DRC, LVS and one short row each), listed in the README.
+not bring clock to Q to 3 ns. Row leakage counts the sequencer's 93 routed cells, which draw 905 nA in
+standby against 462 nA for the rest of the macro. Both stand in signoff/pending. The four drawn cells
+also pass their own configurations of kind analog (DRC, LVS and one short row each), listed in the
+README.
 
 March C- over all 64 words (``make march``, extracted, outside CI) read all 1,280 bits at tt, sf and fs.
 Its records, with their commits and runs, are in doc/march/. ss and ff have no record yet, because trap
@@ -485,12 +494,12 @@ stopped.
    * - macro with the sequencer
      - 1,355.1 (5.29 nA a bit)
 
-The standby testbench, which judges the rows, gives 1.804 nA a bit without the sequencer (462 nA, row
-leakage) and 5.34 nA a bit with it (row leakage_whole), from the CI run. It takes the macro's current
-from one supply under trap over its leakage window, and leak_blocks sums the blocks' supplies under gear
-over its last 10 ns, and the two differ by 12 nA. The output buffers of the d_cosim model stay
-on the macro's supply beside the routed cells, so the drivers of the sequencer's outputs are counted
-twice in the figure with the sequencer, by about 100 nA.
+The standby testbench, which judges row leakage, gives 5.34 nA a bit with the sequencer's cells, and
+1.804 nA a bit (462 nA) without them, from the CI run. It takes the macro's current from one supply
+under trap over its leakage window, and leak_blocks sums the blocks' supplies under gear over its last
+10 ns, and the two differ by 12 nA. The output buffers of the d_cosim model stay on the macro's supply
+beside the routed cells, so the drivers of the sequencer's outputs are counted twice in the figure with
+the sequencer, by about 100 nA.
 
 Read energy
 -----------

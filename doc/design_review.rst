@@ -150,8 +150,8 @@ single-cell runs at the kit's corners.
      - likely miss
      - The standby level at ff, 1.32 V and 85 C is 0.36 V or more. The clamp is two diode-connected
        NMOS in series, sized together with the footer's off current.
-     - standby.leak_na_bit at ff (row leakage), which prints VSSA's level (vssa_mv), and the block
-       leakage testbench leak_blocks.
+     - standby.leak_na_bit at ff, the macro's part of row leakage, which prints VSSA's level (vssa_mv),
+       and the block leakage testbench leak_blocks.
    * - S2
      - The kit buffers at ff and 85 C leak 5 to 6 nA each (buf_2 7 to 11 nA). With AWAKE, 17 buffers
        leak 87 to 110 nA against a 70 nA line.
@@ -216,8 +216,8 @@ Liberty and cell netlists, and found one case that bears on the design as it sta
        state, so the macro is near 3.9 nA a bit against 2.0 nA.
      - likely miss of the leakage limit once the sequencer is counted
      - The sequencer's cells are simulated on the kit's cell netlists in the standby testbench and
-       counted in a figure of their own (leak_whole_na_bit, row leakage_whole).
-     - The standby testbench at ff (leak_whole_na_bit, row leakage_whole) on the routed netlist typed out
+       counted in leak_whole_na_bit, which row leakage judges.
+     - The standby testbench at ff (leak_whole_na_bit, row leakage) on the routed netlist typed out
        as the kit's cells (spice/seq_cells.sp), and leak_blocks (leak_seq_na). The routed sequencer's 93
        cells draw 905 nA, more than the reviewer's 560 nA, because the flow adds port and clock buffers.
        The row is missed (5.34 nA a bit) and stands in signoff/pending.
@@ -242,3 +242,21 @@ A case found while the sequencer's testbench was written bears on the logic.
        below 4 mV.
      - Testbench seq_reset_glitch on spice/seq_cells.sp at all five corners (peaks of 1.6 to 3.8 mV), run
        with signoff sim and not in CI, and seq_tb, which asserts reset in every state.
+
+A case found in the conditions of the datasheet bears on the macro's inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A weak VREF source at ss, 1.08 V and 85 C. The comparator's turn-on pulls VREF down, and clock to
+       Q passes 5 ns.
+     - risk
+     - The datasheet names the testbenches' ladder as VREF's source.
+     - The read testbench at ss and 85 C (row clk_to_q), VREF from that ladder.

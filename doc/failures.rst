@@ -224,7 +224,7 @@ the cells alone, made outside the project's testbenches and not kept, put 390 nA
 in the other 33 cells. Yosys's own netlist on the typical Liberty, with 50 cells and no port buffers,
 drew 566 nA in the same testbench. The output buffers of the sequencer's d_cosim model stay on the
 macro supply, so the drivers of its outputs are counted twice, by about 100 nA (leak_buffers_na in
-leak_blocks). This is not fixed. The row leakage_whole stays open in signoff/pending.
+leak_blocks). This is not fixed. Row leakage stays open in signoff/pending.
 
 Sequencer's supply current ringing under trap
 ---------------------------------------------
@@ -502,3 +502,15 @@ whole ``.ci/run`` on commit 8613831, was stopped by its 15-minute limit. Run aga
 ended, it finished within the limit and gave the figures of the datasheet. Long runs that share the
 machine with CI are now held to cores of their own (the CI run of commit 5d588a6 had six cores and two
 march runs the other two).
+
+Shortest period from one corner and fixed sequencer delays
+----------------------------------------------------------
+
+A period of 5 ns was once given as the macro's shortest, from the read testbench at ss, 1.08 V and 85 C
+alone (doc/min_period.txt), where the sequencer in d_cosim has fixed delays and a read that follows a
+write passed by a fraction of a nanosecond. With the sequencer's routed cells in place of d_cosim, in
+runs made outside the project's testbenches and not kept, a read that follows a write returned the
+previous word at that corner, because RDEN fell before the comparator fired. At ss, 1.08 V and -40 C,
+never run at 5 ns before, the split of a read that follows a read fell below 100 mV with either
+sequencer. The macro is now specified at the 20 ns period alone, and the datasheet gives both failures
+at 5 ns.

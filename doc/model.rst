@@ -4,7 +4,8 @@ Read model
 The model in model/ gives the bitline split at SAE and the chance that a bit reads wrong, from block
 simulations that it runs itself at the corner that signoff hands it. model/equations.py holds the
 equations, model/benches.py the block decks, and model/run.py the testbench that signoff runs as
-``model`` (rows read_fail at 1.08 V at every corner, and model_split at each corner's own supply).
+``model`` (rows read_fail at 1.08 V at both temperature ends of every corner, and model_split at each
+corner's own supply).
 
 Split
 -----
@@ -123,10 +124,10 @@ The tail
 --------
 
 The printed pfail_bit extrapolates. The most extreme of 200 samples lies near 2.8 sigma, and of 24
-near 2 sigma, while 1e-9 a bit is 6.0 sigma and the printed figures stand at 11.4 to 13.3 sigma (pfail_sigma).
+near 2 sigma, while 1e-9 a bit is 6.0 sigma and the printed figures stand at 10.6 to 13.3 sigma (pfail_sigma).
 Everything beyond the samples is the assumed shape of each spread, with each sigma at its upper bound.
-Every spread half again as wide as its upper bound would take the worst corner from 11.4 to about
-7.6 sigma, near 1e-14.
+Every spread half again as wide as its upper bound would take the worst point, ss at 85 C, from 10.6
+to about 7.1 sigma, near 1e-12 (estimate, the margin over its spread scaled by 1/1.5).
 
 At each corner
 --------------
@@ -134,9 +135,9 @@ At each corner
 From the whole ``.ci/run`` of commit 50f4247. The last three columns before pfail_bit are the
 model's, and "transistors" is the read deck's bitline split (column slice with the precharge, sense
 amplifier, comparator and replica column extracted, and the cells, row decoder and column mux
-schematic), with the model's error beside it. The first five rows are at 1.08 V, where read_fail is
-judged, and the last two at the corners' own supply, where model_split is judged with the rest. At ss,
-sf and fs the own supply is 1.08 V.
+schematic), with the model's error beside it. The first five rows are at 1.08 V and each corner's
+own temperature, and the last two at the corners' own supply, where model_split is judged with the
+rest. At ss, sf and fs the own supply is 1.08 V.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,32 @@ sf and fs the own supply is 1.08 V.
      - 180.1
      - 164.6 (9.4%)
      - 9.1e-41
+
+read_fail is judged at 1.08 V at -40 and 85 C at every corner. The table gives pfail_bit there, with
+pfail_sigma in parentheses, from ``signoff sim signoff/phetimedsram.toml model`` on commit 276615b,
+which has the circuit of the run above and repeats its figures at the points that both ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 85 C
+   * - tt
+     - 2.9e-34 (12.1)
+     - 5.5e-30 (11.3)
+   * - ss
+     - 1.7e-30 (11.4)
+     - 1.7e-26 (10.6)
+   * - ff
+     - 8.5e-38 (12.8)
+     - 3.7e-33 (11.9)
+   * - sf
+     - 2.8e-33 (12.0)
+     - 1.3e-28 (11.0)
+   * - fs
+     - 8.3e-36 (12.4)
+     - 1.9e-30 (11.4)
 
 The model's split lies 6 to 9% above the transistors' at every point. The model leaves out the
 wordline's rise, over which the long access device conducts only part of its current, and the kick

@@ -46,8 +46,10 @@ the cell's schematic alone. Clock to Q, split and energy are the worst of every 
 testbench at each corner and both temperature ends. The mismatch rows ran 30 fixed-seed samples at each
 corner. read_fail and model_split are the model's (doc/model.rst), from block simulations that it runs
 itself with the drawn blocks extracted, and model_split compares it with a column read on the same
-netlist. The sequencer's rows are its logic testbenches under Icarus and its run through the kit's
-stock OpenROAD flow. doc/datasheet.rst gives the same figures with their margins, the timing at the
+netlist. read_fail runs at 1.08 V at both temperature ends of every corner, and its figure comes from
+`signoff sim signoff/phetimedsram.toml model` on commit 276615b, which has the same circuit. The
+sequencer's rows are its logic testbenches under Icarus and its run through the kit's stock OpenROAD
+flow. doc/datasheet.rst gives the same figures with their margins, the timing at the
 pins, standby current by block, read energy by part and the area.
 
 | Row | Limit | Figure | Worst at | Netlist | Status |
@@ -59,16 +61,15 @@ pins, standby current by block, read energy by part and the area.
 | bl_split, read.split_mv | 100 to 250 mV | 113.4 to 152.0 mV | sf, 85 C | core extracted | met |
 | sa_offset, sigma of sa_offset.offset_mv | 10 mV or less | 6.02 mV | fs | sense amplifier extracted | met |
 | rsnm, mean minus 3 sigma of rsnm.rsnm_mv | 90 mV or more | 224.5 mV | fs | schematic cell | met |
-| leakage, standby.leak_na_bit | 2 nA or less | 1.80 nA | ff | core extracted | met |
+| leakage, standby.leak_whole_na_bit | 2 nA or less | 5.34 nA | ff | core extracted, sequencer's routed cells | missed |
 | read_energy, read.read_pj | 2.5 pJ or less | 2.36 pJ | tt, 27 C | core extracted | met |
-| read_fail, model.pfail_bit | 1e-9 a bit or less at 1.08 V | 1.9e-30 (11.4 sigma) | fs | model | met |
+| read_fail, model.pfail_bit | 1e-9 a bit or less at 1.08 V | 1.7e-26 (10.6 sigma) | ss, 85 C | model | met |
 | model_split, model.split_err_pct | 15% or less | 9.4% | ff | model against column read, core blocks extracted | met |
 | seq_bench, seq_tb.fails | 0 | 0 of 558,148 checks | | logic, Icarus | met |
 | seq_reset, seq_tb.reset_unknown | 0 | 0 | | logic, Icarus | met |
 | seq_setup_slack, seq_flow.setup_slack_ns | 0 ns or more | 4.418 ns | slow | routed, kit Liberty, 5% derate | met |
 | seq_hold_slack, seq_flow.hold_slack_ns | 0 ns or more | 0.200 ns | fast | routed, kit Liberty, 5% derate | met |
 | seq_route, seq_flow.violations | 0 | 0 | | routed | met |
-| leakage_whole, standby.leak_whole_na_bit (own row) | 2 nA or less | 5.34 nA | ff | core extracted, sequencer's routed cells | missed |
 | retention, read.retention_bits (own row) | 8 bits | 8 at every corner and both temperature ends | | core extracted | met |
 | precharge_order, write.pch_after_wl_ns (own row) | 0.05 ns or more | 0.17 ns | ff | column slice, schematic | met |
 | write_cell, write.write_ok (own row) | 1 | 1 at every corner | | column slice, schematic | met |
@@ -89,20 +90,21 @@ The drawn cells, each in its configuration of kind analog at tt, ss (1.08 V, -40
 
 Clock to Q rose from 4.14 ns in the CI run of commit 50f4247 to 4.476 ns, because the sequencer's
 d_cosim and strobe delays in spice/sequencer.sp are now taken from its routed design (0.68 ns through
-d_cosim and 0.18 ns for a strobe to rise) instead of hand-read Liberty values. The read testbench reads right at a
-5 ns clock period at ss and 85 C and fails at 4.5 ns (doc/min_period.txt).
+d_cosim and 0.18 ns for a strobe to rise) instead of hand-read Liberty values. The macro is specified
+and tested at a 20 ns clock period. At 5 ns a read that follows a write fails at ss, 1.08 V and 85 C,
+and the split falls below 100 mV at ss, 1.08 V and -40 C (doc/datasheet.rst, Timing).
 
 In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32 V and 85 C and 632 mV
 at ss and -40 C (read.vssa_standby_mv in the CI run). The first read after standby draws more energy
 than an awake read, because VSSA is pulled back down through the cells' gate capacitance, and the read
 testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of
 read_energy, which judges the reads of an awake macro). The sequencer's 93 routed cells draw 905 nA
-in standby at ff, 1.32 V and 85 C, twice the 450 nA of the rest of the macro, so the macro misses the
-project's row leakage_whole with them counted. The macro configuration ended in SIGNOFF OPEN, open only
-on leakage_whole, and its three planted faults (a precharge that opens before the wordline is off, a
-replica column with eight dummy cells, and a sequencer whose falling-edge copies take the rising
-edge) were caught. The four drawn cells ended in SIGNOFF PASS, and the precharge's layout fault (a
-missing gate contact) was caught by LVS. signoff/pending lists every open item with its reason.
+in standby at ff, 1.32 V and 85 C, twice the 462 nA of the rest of the macro, so the macro misses row
+leakage. The macro configuration ends in SIGNOFF OPEN, open only on leakage, and its three planted
+faults (a precharge that opens before the wordline is off, a replica column with eight dummy cells,
+and a sequencer whose falling-edge copies take the rising edge) were caught. The four drawn cells ended
+in SIGNOFF PASS, and the precharge's layout fault (a missing gate contact) was caught by LVS.
+signoff/pending lists every open item with its reason.
 
 March C- over all 64 words (641 cycles, 320 reads of 4 bits) runs outside CI (`make march CORNER=tt`),
 on the macro with its core extracted, and writes its record to doc/march/, one a corner, naming its
