@@ -87,6 +87,19 @@ its 11, and standby and write 4.3 to 4.8 minutes against their 4, over the three
 CPU-minutes of sign-off and 171.8 minutes of run wall time in 1,989 s, with checker64 the longest run
 at 25.6 minutes and the sequencer's items at 1.0 minute.
 
+A slower machine
+----------------
+
+The whole ``.ci/run`` of commit b3de42c ran on a machine of 8 cores at 2.0 GHz, where every run took
+about 1.8 times as long as in the runs above. The read testbench took 55.6 minutes for its 11 runs and
+the model 2.0 minutes a run. checker64 did not finish within its 30 minutes, nor any checker16 run
+within its 20, so signoff killed them, and ``.ci/run`` counted 260 CPU-minutes of sign-off, 130 of
+them in the killed runs. ``scripts/run_times.py`` then read the killed runs' logs, which stop after
+the operating point, as runs of under a minute. It now lists a run whose log has no end of run as
+killed and leaves it out of the total. signoff's time-outs are tripled (patience = 3 in
+signoff/phetimedsram.toml). On such a machine both lines of this page are missed, and signoff/pending
+keeps them.
+
 The longest run
 ---------------
 

@@ -514,3 +514,14 @@ previous word at that corner, because RDEN fell before the comparator fired. At 
 never run at 5 ns before, the split of a read that follows a read fell below 100 mV with either
 sequencer. The macro is now specified at the 20 ns period alone, and the datasheet gives both failures
 at 5 ns.
+
+Checker runs killed on a slower machine
+---------------------------------------
+
+In the whole ``.ci/run`` of commit b3de42c, on a machine of 8 cores at 2.0 GHz, every run took about
+1.8 times as long as before. checker64 and all five checker16 runs were killed at their time-outs of
+30 and 20 minutes, which left rows function_typ and function with no value. Their time-outs had been
+set from a faster machine, checker64's at only 1.17 times its 25.6 minutes. signoff's time-outs are
+now tripled (patience = 3), and ``scripts/run_times.py``, which had shown the killed runs as runs of
+under a minute, lists them as killed.
+

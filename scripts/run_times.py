@@ -6,7 +6,24 @@ import sys
 from pathlib import Path
 
 
+# the last words of a run that reached its end: ngspice's note after a .control section, and
+# the verdict of a nested signoff run (a planted fault)
+NGSPICE_END = "Simulation executed from .control section"
+SIGNOFF_END = "SIGNOFF "
+
+
+def finished(command_text, log_text):
+    if "signoff run" in command_text:
+        return any(line.startswith(SIGNOFF_END) for line in log_text.splitlines())
+    if "ngspice" in command_text:
+        return NGSPICE_END in log_text
+    # a command testbench, whose exit status signoff judges
+    return True
+
+
 def run_times(folder):
+    """Each run as (seconds, folder, finished). A run killed at its time-out has no end in its log,
+    and its seconds run only to the log's last write."""
     # a run's command file is written as it starts and its log last touched as it ends; a deck
     # leaves run.log, a command testbench command.log
     times = []
@@ -18,7 +35,8 @@ def run_times(folder):
         seconds = log.stat().st_mtime - command.stat().st_mtime
         if seconds < 0:
             raise ValueError(f"{log}: older than its command file")
-        times.append((seconds, str(command.parent)))
+        ended = finished(command.read_text(errors="replace"), log.read_text(errors="replace"))
+        times.append((seconds, str(command.parent), ended))
     if not times:
         raise ValueError(f"{folder}: no simulator runs")
     return times
@@ -33,21 +51,27 @@ def main(argv=None):
     except ValueError as error:
         print(f"run_times: {error}", file=sys.stderr)
         return 1
-    longest, where = max(times)
-    total = sum(seconds for seconds, _ in times)
+    landed = [(seconds, folder) for seconds, folder, ended in times if ended]
+    killed = [folder for _, folder, ended in times if not ended]
 
     # each run sits in a folder of its testbench or check, one a corner or sample
     groups = {}
-    for seconds, folder in times:
+    for seconds, folder in landed:
         group = str(Path(folder).parent.relative_to(args.folder))
         count, summed = groups.get(group, (0, 0.0))
         groups[group] = (count + 1, summed + seconds)
     for group, (count, summed) in sorted(groups.items()):
         print(f"{group}: {count} runs, {summed / 60:.1f} min")
+    for folder in killed:
+        print(f"killed: {Path(folder).relative_to(args.folder)} (its log has no end of run; "
+              "its time is left out)")
 
-    print(f"runs = {len(times)}")
-    print(f"run_minutes_total = {total / 60:.1f}")
-    print(f"run_minutes_longest = {longest / 60:.1f} ({where})")
+    print(f"runs = {len(landed)}")
+    print(f"runs_killed = {len(killed)}")
+    if landed:
+        longest, where = max(landed)
+        print(f"run_minutes_total = {sum(seconds for seconds, _ in landed) / 60:.1f}")
+        print(f"run_minutes_longest = {longest / 60:.1f} ({where})")
     return 0
 
 

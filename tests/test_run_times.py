@@ -3,13 +3,18 @@ import os
 from scripts.run_times import main, run_times
 
 
-def make_run(folder, name, start, end, log_name="run.log"):
+NGSPICE_DONE = "tcq_ns = 4.47\nNote: Simulation executed from .control section \n"
+NGSPICE_KILLED = "Initial Transient Solution\nvdd#branch -9.1e-09\n"
+
+
+def make_run(folder, name, start, end, log_name="run.log", command_text="ngspice -b run.sp\n",
+             log_text=NGSPICE_DONE):
     run = folder / name
     run.mkdir(parents=True)
     command = run / f"{log_name}.cmd"
     log = run / log_name
-    command.write_text("ngspice -b run.sp\n")
-    log.write_text("done\n")
+    command.write_text(command_text)
+    log.write_text(log_text)
     os.utime(command, (start, start))
     os.utime(log, (end, end))
 
@@ -17,7 +22,7 @@ def make_run(folder, name, start, end, log_name="run.log"):
 def test_durations_and_longest_in_both_orders(tmp_path, capsys):
     make_run(tmp_path, "a/tt", 1000, 1060)
     make_run(tmp_path, "b/ss", 1000, 1300)
-    assert sorted(seconds for seconds, _ in run_times(tmp_path)) == [60, 300]
+    assert sorted(seconds for seconds, _, _ in run_times(tmp_path)) == [60, 300]
     assert main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "runs = 2" in out
@@ -35,7 +40,7 @@ def test_durations_and_longest_in_both_orders(tmp_path, capsys):
 def test_command_testbench_counts(tmp_path, capsys):
     make_run(tmp_path, "deck/tt", 1000, 1060)
     make_run(tmp_path, "model/tt", 1000, 1090, log_name="command.log")
-    assert sorted(seconds for seconds, _ in run_times(tmp_path)) == [60, 90]
+    assert sorted(seconds for seconds, _, _ in run_times(tmp_path)) == [60, 90]
     (tmp_path / "model/tt/command.log").unlink()
     assert main([str(tmp_path)]) == 1
 
@@ -54,3 +59,43 @@ def test_empty_or_missing_folder_fails(tmp_path):
 def test_log_older_than_command_fails(tmp_path):
     make_run(tmp_path, "a/tt", 1060, 1000)
     assert main([str(tmp_path)]) == 1
+
+
+def test_killed_deck_is_listed_and_left_out(tmp_path, capsys):
+    # the killed run's log stops early, so by its log it would look like the shortest
+    make_run(tmp_path, "checker64/tt", 1000, 1018, log_text=NGSPICE_KILLED)
+    make_run(tmp_path, "read/ss", 1000, 1300)
+    assert main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "killed: checker64/tt" in out
+    assert "runs = 1" in out and "runs_killed = 1" in out
+    assert "run_minutes_total = 5.0" in out
+    assert "checker64: 1 runs" not in out
+
+    other = tmp_path / "other"
+    make_run(other, "read/ss", 1000, 1060, log_text=NGSPICE_KILLED)
+    make_run(other, "checker64/tt", 1000, 1600)
+    assert main([str(other)]) == 0
+    out = capsys.readouterr().out
+    assert "killed: read/ss" in out
+    assert "run_minutes_longest = 10.0" in out and "checker64/tt" in out
+
+
+def test_fault_run_needs_its_verdict(tmp_path, capsys):
+    fault = "cd /var/tmp/x/main && signoff run signoff/phetimedsram.toml --only =spec\n"
+    make_run(tmp_path, "faults/done", 1000, 1120, command_text=fault,
+             log_text="note: only the rows precharge_order were run\nSIGNOFF FAIL phetimedsram\n")
+    make_run(tmp_path, "faults/stopped", 1000, 1060, command_text=fault,
+             log_text="note: only the rows model_split were run\n")
+    assert main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "killed: faults/stopped" in out and "killed: faults/done" not in out
+    assert "run_minutes_total = 2.0" in out
+
+
+def test_every_run_killed(tmp_path, capsys):
+    make_run(tmp_path, "checker16/tt", 1000, 1010, log_text=NGSPICE_KILLED)
+    assert main([str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "runs = 0" in out and "runs_killed = 1" in out
+    assert "run_minutes_total" not in out

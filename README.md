@@ -121,8 +121,10 @@ clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time
 The whole `.ci/run` of commit 5d588a6, held to 6 of 8 cores, gave the same figures row for row and took
 141 CPU-minutes of sign-off and 1,768 s, against the lines of 190 CPU-minutes in all and 30 minutes a
 run. Its longest run, checker64 at tt, took 21.9 minutes, and the sequencer's testbench, reset test,
-flow and logic fault took 1.1 minutes.
-doc/cpu.rst compares each testbench with its budget.
+flow and logic fault took 1.1 minutes. On a 2.0 GHz machine every run takes about 1.8 times as long,
+and both lines are missed there (signoff/pending). `.ci/run` names a run killed at its time-out, and
+signoff's time-outs are three times the testbenches' own (patience = 3). doc/cpu.rst compares each
+testbench with its budget.
 
 ## Running it
 
