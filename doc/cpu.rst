@@ -97,8 +97,10 @@ within its 20, so signoff killed them, and ``.ci/run`` counted 260 CPU-minutes o
 them in the killed runs. ``scripts/run_times.py`` then read the killed runs' logs, which stop after
 the operating point, as runs of under a minute. It now lists a run whose log has no end of run as
 killed and leaves it out of the total. signoff's time-outs are tripled (patience = 3 in
-signoff/phetimedsram.toml). On such a machine both lines of this page are missed, and signoff/pending
-keeps them.
+signoff/phetimedsram.toml). With them, the whole ``.ci/run`` of commit 4c9d448 on the same machine
+killed no run and counted 290 CPU-minutes of sign-off in 3,137 s. checker64 took 42.5 minutes,
+checker16 113.8 for its five runs and the model 31.7 for its fifteen. On such a machine both lines of
+this page are missed, and signoff/pending keeps them.
 
 The longest run
 ---------------
