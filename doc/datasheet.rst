@@ -96,10 +96,11 @@ Bit b of a word lies in columns 4b to 4b+3. The testbenches drive every input th
 Every testbench takes VREF from a ladder of four of the kit's rppd resistors, 0.5 by 20 um each, on a
 supply equal to VDD, with one resistor above VREF and three below. The ladder is about 38 to 46 kOhm
 over the resistor corners, so VREF sees 7.0 to 8.6 kOhm and the ladder draws 24 to 35 uA (estimate, from
-the kit's sheet resistance). Every figure of this datasheet holds with that source. A weaker source
-fails clock to Q at ss, 1.08 V and 85 C. The comparator's tail node is held at VDD between reads, so
-when RDEN turns the tail on, the input pair draws charge from VREF and pulls it down just as RBL crosses
-it.
+the kit's sheet resistance). Every figure of this datasheet holds with that source. A much weaker source
+fails clock to Q at ss, 1.08 V and 85 C, as a divider of 1 MOhm seen from VREF did in whole-macro runs
+made outside the project's testbenches and not kept. The comparator's tail node is held at VDD between
+reads, so when RDEN turns the tail on, the input pair draws charge from VREF and pulls it down just as
+RBL crosses it.
 
 Operation
 ---------
@@ -276,9 +277,10 @@ datasheet is at that period. No shorter period is specified. At a 5 ns period a 
 write returns the previous word at ss, 1.08 V and 85 C, because RDEN, which falls after the falling edge
 of CLK, turns the comparator off before it fires, so SAE never rises. At ss, 1.08 V and -40 C the
 precharge after each access starts late, and the split of a read that follows a read falls below the
-100 mV floor. tb/read_period.sp is the read testbench at 5 ns, and doc/min_period.txt is its record at
-ss and 85 C alone, with the sequencer in d_cosim, where it read right down to 5 ns. Neither sets a
-period for the macro.
+100 mV floor. Both failures come from whole-macro runs made outside the project's testbenches and not
+kept, the first with the sequencer's routed cells in place of d_cosim. tb/read_period.sp is the read
+testbench at 5 ns, and doc/min_period.txt is its record at ss and 85 C alone, with the sequencer in
+d_cosim, where it read right down to 5 ns. Neither sets a period for the macro.
 
 Characteristics
 ---------------

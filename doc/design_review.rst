@@ -255,8 +255,8 @@ A case found in the conditions of the datasheet bears on the macro's inputs.
      - Fix
      - Covered by
    * - V1
-     - A weak VREF source at ss, 1.08 V and 85 C. The comparator's turn-on pulls VREF down, and clock to
-       Q passes 5 ns.
+     - A weak VREF source at ss and 85 C. The comparator's turn-on pulls VREF down and clock to Q fails
+       (runs not kept).
      - risk
      - The datasheet names the testbenches' ladder as VREF's source.
-     - The read testbench at ss and 85 C (row clk_to_q), VREF from that ladder.
+     - Read testbench (row clk_to_q) on that ladder.

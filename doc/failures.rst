@@ -523,5 +523,6 @@ In the whole ``.ci/run`` of commit b3de42c, on a machine of 8 cores at 2.0 GHz, 
 30 and 20 minutes, which left rows function_typ and function with no value. Their time-outs had been
 set from a faster machine, checker64's at only 1.17 times its 25.6 minutes. signoff's time-outs are
 now tripled (patience = 3), and ``scripts/run_times.py``, which had shown the killed runs as runs of
-under a minute, lists them as killed.
+under a minute, lists them as killed. A deck run counts only with ngspice's closing note in its log, a
+planted fault's run only with its verdict, and a command testbench's run only with a printed figure.
 

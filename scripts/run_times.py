@@ -2,23 +2,26 @@
 """Wall time of every simulator run that signoff left under a folder, with their sum and the longest."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 
-# the last words of a run that reached its end: ngspice's note after a .control section, and
-# the verdict of a nested signoff run (a planted fault)
+# the last words of a run that reached its end: ngspice's note after a .control section, the
+# verdict of a nested signoff run (a planted fault), and a figure of a command testbench
 NGSPICE_END = "Simulation executed from .control section"
 SIGNOFF_END = "SIGNOFF "
+FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?\s*$")
 
 
 def finished(command_text, log_text):
+    lines = log_text.splitlines()
     if "signoff run" in command_text:
-        return any(line.startswith(SIGNOFF_END) for line in log_text.splitlines())
+        return any(line.startswith(SIGNOFF_END) for line in lines)
     if "ngspice" in command_text:
         return NGSPICE_END in log_text
-    # a command testbench, whose exit status signoff judges
-    return True
+    # the project's commands print their figures as they exit, so a killed one leaves none
+    return any(FIGURE.match(line) for line in lines)
 
 
 def run_times(folder):
@@ -63,8 +66,8 @@ def main(argv=None):
     for group, (count, summed) in sorted(groups.items()):
         print(f"{group}: {count} runs, {summed / 60:.1f} min")
     for folder in killed:
-        print(f"killed: {Path(folder).relative_to(args.folder)} (its log has no end of run; "
-              "its time is left out)")
+        print(f"killed: {Path(folder).relative_to(args.folder)} (its log has no end of run, so it was "
+              "killed at its time-out or stopped; its time is left out)")
 
     print(f"runs = {len(landed)}")
     print(f"runs_killed = {len(killed)}")

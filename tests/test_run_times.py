@@ -1,5 +1,7 @@
 import os
 
+import pytest
+
 from scripts.run_times import main, run_times
 
 
@@ -61,24 +63,35 @@ def test_log_older_than_command_fails(tmp_path):
     assert main([str(tmp_path)]) == 1
 
 
-def test_killed_deck_is_listed_and_left_out(tmp_path, capsys):
-    # the killed run's log stops early, so by its log it would look like the shortest
-    make_run(tmp_path, "checker64/tt", 1000, 1018, log_text=NGSPICE_KILLED)
-    make_run(tmp_path, "read/ss", 1000, 1300)
+# the killed run's log stops early, so by its log alone it would look like the shorter run
+@pytest.mark.parametrize("killed, landed, minutes", [
+    ("checker64/tt", "read/ss", 5.0),
+    ("read/ss", "checker64/tt", 10.0),
+])
+def test_killed_deck_is_listed_and_left_out(tmp_path, capsys, killed, landed, minutes):
+    make_run(tmp_path, killed, 1000, 1018, log_text=NGSPICE_KILLED)
+    make_run(tmp_path, landed, 1000, 1000 + minutes * 60)
     assert main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "killed: checker64/tt" in out
+    assert f"killed: {killed}" in out and f"killed: {landed}" not in out
     assert "runs = 1" in out and "runs_killed = 1" in out
-    assert "run_minutes_total = 5.0" in out
-    assert "checker64: 1 runs" not in out
+    assert f"run_minutes_total = {minutes:.1f}" in out
+    assert f"run_minutes_longest = {minutes:.1f}" in out and landed in out
+    assert f"{killed.split('/')[0]}: 1 runs" not in out
 
-    other = tmp_path / "other"
-    make_run(other, "read/ss", 1000, 1060, log_text=NGSPICE_KILLED)
-    make_run(other, "checker64/tt", 1000, 1600)
-    assert main([str(other)]) == 0
+
+def test_killed_command_leaves_no_figure(tmp_path, capsys):
+    command = "cd /root && bash -e -o pipefail -c 'python3 model/run.py'\n"
+    make_run(tmp_path, "model/tt", 1000, 1120, log_name="command.log", command_text=command,
+             log_text="pfail_bit = 7.9341e-37\nsplit_err_pct = 7.96656\n")
+    make_run(tmp_path, "model/ss", 1000, 1003, log_name="command.log", command_text=command,
+             log_text="")
+    make_run(tmp_path, "model/ff", 1000, 1004, log_name="command.log", command_text=command,
+             log_text="model: cells: ngspice stopped\nsplit_err_pct = nan\n")
+    assert main([str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "killed: read/ss" in out
-    assert "run_minutes_longest = 10.0" in out and "checker64/tt" in out
+    assert "killed: model/ss" in out and "killed: model/ff" in out and "killed: model/tt" not in out
+    assert "run_minutes_total = 2.0" in out
 
 
 def test_fault_run_needs_its_verdict(tmp_path, capsys):

@@ -92,19 +92,20 @@ Clock to Q rose from 4.14 ns in the CI run of commit 50f4247 to 4.476 ns, becaus
 d_cosim and strobe delays in spice/sequencer.sp are now taken from its routed design (0.68 ns through
 d_cosim and 0.18 ns for a strobe to rise) instead of hand-read Liberty values. The macro is specified
 and tested at a 20 ns clock period. At 5 ns a read that follows a write fails at ss, 1.08 V and 85 C,
-and the split falls below 100 mV at ss, 1.08 V and -40 C (doc/datasheet.rst, Timing).
+and the split falls below 100 mV at ss, 1.08 V and -40 C (whole-macro runs made outside the project's
+testbenches and not kept; doc/datasheet.rst, Timing).
 
 In standby the cells' ground VSSA rises to a retention level, 384 mV at ff, 1.32 V and 85 C and 632 mV
 at ss and -40 C (read.vssa_standby_mv in the CI run). The first read after standby draws more energy
 than an awake read, because VSSA is pulled back down through the cells' gate capacitance, and the read
-testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of
-read_energy, which judges the reads of an awake macro). The sequencer's 93 routed cells draw 905 nA
-in standby at ff, 1.32 V and 85 C, twice the 462 nA of the rest of the macro, so the macro misses row
-leakage. The macro configuration ends in SIGNOFF OPEN, open only on leakage, and its three planted
-faults (a precharge that opens before the wordline is off, a replica column with eight dummy cells,
-and a sequencer whose falling-edge copies take the rising edge) were caught. The four drawn cells ended
-in SIGNOFF PASS, and the precharge's layout fault (a missing gate contact) was caught by LVS.
-signoff/pending lists every open item with its reason.
+testbench prints it apart as wake_read_pj (3.33 pJ at tt in the CI run, over the 2.5 pJ of read_energy,
+which judges the reads of an awake macro). The sequencer's 93 routed cells draw 905 nA in standby at ff,
+1.32 V and 85 C, twice the 462 nA of the rest of the macro, so the macro misses row leakage. In the
+whole `.ci/run` of commit 4c9d448 the macro configuration ended in SIGNOFF OPEN, open only on leakage,
+and its three planted faults (a precharge that opens before the wordline is off, a replica column with
+eight dummy cells, and a sequencer whose falling-edge copies take the rising edge) were caught. The four
+drawn cells ended in SIGNOFF PASS, and the precharge's layout fault (a missing gate contact) was caught
+by LVS. signoff/pending lists every open item with its reason.
 
 March C- over all 64 words (641 cycles, 320 reads of 4 bits) runs outside CI (`make march CORNER=tt`),
 on the macro with its core extracted, and writes its record to doc/march/, one a corner, naming its
@@ -121,10 +122,11 @@ clock edge. `.ci/run` prints the CPU time of its sign-off runs and the wall time
 The whole `.ci/run` of commit 5d588a6, held to 6 of 8 cores, gave the same figures row for row and took
 141 CPU-minutes of sign-off and 1,768 s, against the lines of 190 CPU-minutes in all and 30 minutes a
 run. Its longest run, checker64 at tt, took 21.9 minutes, and the sequencer's testbench, reset test,
-flow and logic fault took 1.1 minutes. On a 2.0 GHz machine every run takes about 1.8 times as long,
-and both lines are missed there (signoff/pending). `.ci/run` names a run killed at its time-out, and
-signoff's time-outs are three times the testbenches' own (patience = 3). doc/cpu.rst compares each
-testbench with its budget.
+flow and logic fault took 1.1 minutes. On a 2.0 GHz machine every run took about 1.8 times as long, and
+the whole `.ci/run` of commit 4c9d448 there took 290 CPU-minutes of sign-off and 3,137 s, with checker64
+at 42.5 minutes, so both lines are missed (signoff/pending). `.ci/run` names a run killed at its
+time-out, and signoff's time-outs are three times the testbenches' own (patience = 3). doc/cpu.rst
+compares each testbench with its budget.
 
 ## Running it
 
